@@ -1,0 +1,25 @@
+channel power at rest, from a transient
+
+vdd vdd 0 {vdd}
+vref vref_src 0 0.6
+rvref vref_src vref 100
+vlow low 0 0
+vhigh high 0 {vdd}
+
+cdet qin 0 20p
+
+xdut vdd 0 qin vref high low low low low low low low low high high shout hit channel
+.include ../spice/channel.sp
+.include ../spice/shaper.sp
+.include ../spice/threshold.sp
+cshout shout 0 1p
+chit hit 0 20f
+
+.control
+save i(vdd)
+tran 5n 3u
+meas tran supply_current avg i(vdd) from=2u to=3u
+let p_mw = -supply_current*{vdd}*1e3
+print p_mw
+.endc
+.end

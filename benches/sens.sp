@@ -1,0 +1,30 @@
+sensitivity, 10 fc at cdet, reset disabled
+
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
+vref vref_src 0 0.6
+rvref vref_src vref 100
+vlow low 0 0
+vhigh high 0 {vdd}
+
+cdet qin 0 {cdet}
+iin qin 0 pwl(0 0 2u 0 2.03u 181.8n 2.11u 0)
+
+xdut vdd 0 qin vref high low high low low low low low low high low shout hit channel
+.include ../spice/channel.sp
+.include ../spice/shaper.sp
+.include ../spice/threshold.sp
+cshout shout 0 1p
+chit hit 0 20f
+
+.control
+save shout
+tran 1n 2.6u
+meas tran baseline avg v(shout) from=1.8u to=2u
+meas tran bottom min v(shout) from=2u to=2.5u
+meas tran t_peak when v(shout)=bottom fall=1 from=2u
+let mv_per_fc = (baseline - bottom)*1e3/10
+let peaking_ns = (t_peak - 2u)*1e9
+print mv_per_fc peaking_ns
+.endc
+.end

@@ -1,0 +1,278 @@
+"""Trimmed and untrimmed thresholds of one mismatch sample, found by a slow input ramp.
+
+Three ngspice runs share the sample's seed:
+  probe   27 C, codes fixed (threshold 6, trim 16): gain for 10 fC, noise at shout, the untrimmed
+          trip, and vthr at codes 1 and 6
+  search  27 C, trim search with seeded input noise, then the trimmed trip at code 1
+  measure $SIGNOFF_TEMP, only where it is not 27 C: the trimmed trip again with the search's code
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SEARCH_TEMP = 27.0
+TAU_SHAPER = 50e-9
+NOISE_STEP = 10e-9
+RAMP_MV_PER_US = 5.0
+CHARGE_TEST = 10e-15
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+CHANNEL = """\
+xdut vdd 0 qin vref thr0 thr1 thr2 thr3 thr4 trim0 trim1 trim2 trim3 trim4 rst_en shout hit channel
+.include {root}/spice/channel.sp
+.include {root}/spice/shaper.sp
+.include {root}/spice/threshold.sp
+cshout shout 0 1p
+cdet qin 0 20p
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
+vref vref_src 0 0.6
+rvref vref_src vref 100
+"""
+
+
+def parse_figures(text):
+    """Every 'name = number' line of an ngspice log, as floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def code_sources(prefix, code, vdd, names=None):
+    """DC sources with 1 kOhm outputs for a 5-bit code, LSB first."""
+    lines = []
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        node = f"{prefix}{bit}"
+        lines.append(f"v{node} {node}_src 0 {level}")
+        lines.append(f"r{node} {node}_src {node} 1k")
+    return "\n".join(lines)
+
+
+def ramp_current(start, charge_offset_fc, sensitivity_v_per_fc, stop):
+    """PWL of a current drawn from qin: a quick rise to an offset, then a slow ramp.
+
+    A constant current I holds shout at I * S * e * tau below its baseline, where S is the
+    peak gain per coulomb, so the slope in A/s follows from the wanted slope of shout.
+    """
+    gain_v_per_c = sensitivity_v_per_fc * 1e15
+    volts_per_amp = gain_v_per_c * math.e * TAU_SHAPER
+    offset = charge_offset_fc * sensitivity_v_per_fc / volts_per_amp
+    slope = RAMP_MV_PER_US * 1e-3 / 1e-6 / volts_per_amp
+    knee = start + 300e-9
+    end_current = offset + slope * (stop - knee)
+    return f"pwl(0 0 {start:.6e} 0 {knee:.6e} {offset:.6e} {stop:.6e} {end_current:.6e})"
+
+
+def noise_charge_sigma(vnoise_rms, sensitivity_v_per_fc):
+    """Charge per noise step that gives vnoise_rms at shout through the CR-RC.
+
+    Steps of charge q every t_s give a variance of q^2 S^2 e^2 tau / (4 t_s) at the output.
+    """
+    enc_coulomb = vnoise_rms / (sensitivity_v_per_fc * 1e15)
+    return enc_coulomb / (math.e * math.sqrt(TAU_SHAPER / (4 * NOISE_STEP)))
+
+
+def noise_current(seed, sigma_charge, start, stop):
+    """Seeded piecewise-constant noise current over the search window only."""
+    generator = np.random.default_rng(seed)
+    times = np.arange(start, stop, NOISE_STEP)
+    values = generator.normal(0.0, sigma_charge / NOISE_STEP, len(times))
+    points = ["0 0"]
+    for time, value in zip(times, values):
+        points.append(f"{time:.6e} {value:.6e}")
+        points.append(f"{time + NOISE_STEP - 1e-11:.6e} {value:.6e}")
+    points.append(f"{stop + 1e-10:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def trip_charge(time, shout, hit, ramp_start, vdd, baseline, sensitivity_v_per_fc):
+    """Threshold in fC: shout's distance below its baseline where hit first rises after ramp_start.
+
+    A hit already high at the ramp's start means the channel fires with no charge, and gives 0.
+    """
+    after = time >= ramp_start
+    if not np.any(after):
+        raise ValueError("no samples after the ramp's start")
+    index = np.argmax(after)
+    if hit[index] > 0.5 * vdd:
+        return 0.0
+    above = np.nonzero(after & (hit > 0.5 * vdd))[0]
+    if len(above) == 0:
+        raise ValueError("hit never rose during the ramp")
+    crossing = above[0]
+    fraction = (0.5 * vdd - hit[crossing - 1]) / (hit[crossing] - hit[crossing - 1])
+    shout_trip = shout[crossing - 1] + fraction * (shout[crossing] - shout[crossing - 1])
+    return (baseline - shout_trip) * 1e3 / sensitivity_v_per_fc
+
+
+def read_waves(path):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] < 4 or table.shape[0] < 10:
+        raise ValueError(f"{path}: expected time, shout, time, hit columns")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+class Sample:
+    def __init__(self, environ):
+        self.root = Path(os.getcwd())
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = int(environ.get("SIGNOFF_SEED", "1"))
+        self.write_spiceinit()
+
+    def write_spiceinit(self):
+        osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+            lines.append(f"osdi {osdi / (model + '.osdi')}")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, title, temp, body, control):
+        # the header's own .temp is overridden by the later line, because the trim runs at 27 C
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".temp {temp}",
+            f".include {self.netlist}",
+            f".param vdd={self.vdd}",
+            ".options reltol=1e-4 method=gear",
+            CHANNEL.format(root=self.root, vdd=self.vdd),
+            body,
+            ".control",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def run(self, name, text):
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
+            raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
+        return parse_figures(result.stdout)
+
+    def probe(self):
+        ramp_start = 2e-6
+        stop = 6.5e-6
+        first_guess = self.run("gain", self.deck(
+            "gain for 10 fc", SEARCH_TEMP,
+            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", 16, self.vdd)
+            + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0) ac 1\n",
+            "save shout\ntran 1n 1.2u\n"
+            "meas tran baseline avg v(shout) from=0.3u to=0.5u\n"
+            "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
+            "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n"
+            "noise v(shout) iin dec 10 1k 1g\nsetplot noise2\n"
+            "let vnoise_rms = onoise_total\nprint vnoise_rms\n"))
+        sensitivity = first_guess["sens_mv_per_fc"] * 1e-3
+        ramp = ramp_current(ramp_start, 3.5, sensitivity, stop)
+        figures = self.run("probe", self.deck(
+            "untrimmed trip at threshold code 6", SEARCH_TEMP,
+            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", 16, self.vdd)
+            + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n",
+            f"save shout hit xdut.vthr\ntran 2n {stop}\n"
+            "meas tran baseline avg v(shout) from=1.5u to=2u\n"
+            "wrdata probe.txt v(shout) v(hit)\n"
+            "op\nlet vthr_code6 = v(xdut.vthr)\nprint vthr_code6\n"
+            f"alter vthr0 {self.vdd}\nalter vthr1 0\nalter vthr2 0\nop\n"
+            "let vthr_code1 = v(xdut.vthr)\nprint vthr_code1\n"))
+        time, shout, hit = read_waves(self.folder / "probe.txt")
+        code6 = trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
+                            first_guess["sens_mv_per_fc"])
+        step_fc = (figures["vthr_code1"] - figures["vthr_code6"]) * 1e3 / first_guess["sens_mv_per_fc"]
+        return first_guess, code6 - step_fc
+
+    def search(self, gain):
+        sensitivity = gain["sens_mv_per_fc"] * 1e-3
+        sigma = noise_charge_sigma(gain["vnoise_rms"], sensitivity)
+        noise = noise_current(self.seed, sigma, 0.3e-6, 7.2e-6)
+        ramp_start = 7.6e-6
+        stop = 9.6e-6
+        ramp = ramp_current(ramp_start, 0.0, sensitivity, stop)
+        figures = self.run("search", self.deck(
+            "trim search then the trimmed trip at code 1", SEARCH_TEMP,
+            "vcode1 code_one 0 {vdd}\n"
+            "vclk clk_src 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)\nrclk clk_src clk 100\n"
+            "vrstn rstn_src 0 pwl(0 0 200n 0 202n {vdd})\nrrstn rstn_src rstn 100\n"
+            "vstart start_src 0 pwl(0 0 300n 0 302n {vdd} 700n {vdd} 702n 0)\nrstart start_src start 100\n"
+            "xlogic vdd clk rstn start hit 0 0 0 0 code_one thr4 thr3 thr2 thr1 thr0 "
+            "trim4 trim3 trim2 trim1 trim0 rst_en done trim_logic\n"
+            f".include {self.root}/benches/trim_logic.sp\nchitload hit 0 20f\n"
+            f"inoise qin 0 {noise}\niramp qin 0 {ramp}\n",
+            f"save shout hit done trim0 trim1 trim2 trim3 trim4\ntran 2n {stop}\n"
+            f"let done_level = v(done)/{self.vdd}\n"
+            "meas tran t_done when done_level=0.5 rise=1\n"
+            f"let trim_level = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/{self.vdd}\n"
+            f"meas tran trim_code find trim_level at={ramp_start - 50e-9}\n"
+            f"meas tran baseline avg v(shout) from={ramp_start - 400e-9} to={ramp_start}\n"
+            "wrdata search.txt v(shout) v(hit)\n"))
+        if figures.get("t_done", 1.0) > ramp_start - 400e-9:
+            raise RuntimeError("search: the trim search did not finish before the ramp")
+        code = int(round(figures["trim_code"]))
+        time, shout, hit = read_waves(self.folder / "search.txt")
+        trimmed = trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
+                              gain["sens_mv_per_fc"])
+        return code, trimmed
+
+    def measure(self, code):
+        ramp_start = 2e-6
+        stop = 4.5e-6
+        gain = self.run("hot_gain", self.deck(
+            "gain for 10 fc at the sample temperature", self.temp,
+            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", code, self.vdd)
+            + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0)\n",
+            "save shout\ntran 1n 1.2u\n"
+            "meas tran baseline avg v(shout) from=0.3u to=0.5u\n"
+            "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
+            "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n"))
+        sensitivity = gain["sens_mv_per_fc"] * 1e-3
+        ramp = ramp_current(ramp_start, 0.0, sensitivity, stop)
+        figures = self.run("measure", self.deck(
+            "trimmed trip at code 1 at the sample temperature", self.temp,
+            code_sources("thr", 1, self.vdd) + "\n" + code_sources("trim", code, self.vdd)
+            + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n",
+            f"save shout hit\ntran 2n {stop}\n"
+            "meas tran baseline avg v(shout) from=1.5u to=2u\n"
+            "wrdata measure.txt v(shout) v(hit)\n"))
+        time, shout, hit = read_waves(self.folder / "measure.txt")
+        return trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
+                           gain["sens_mv_per_fc"])
+
+
+def main():
+    try:
+        sample = Sample(os.environ)
+        gain, untrimmed = sample.probe()
+        code, trimmed = sample.search(gain)
+        if abs(sample.temp - SEARCH_TEMP) > 0.01:
+            trimmed = sample.measure(code)
+    except (KeyError, ValueError, RuntimeError, OSError) as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
+        return 2
+    print(f"sens_mv_per_fc = {gain['sens_mv_per_fc']:.5g}")
+    print(f"trim_code = {code}")
+    print(f"thr_fc = {trimmed:.5g}")
+    print(f"untrimmed_fc = {untrimmed:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

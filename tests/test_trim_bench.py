@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import trim_bench
+
+VDD = 1.2
+BASELINE = 0.45
+
+
+def ramp_waves(trip_mv, rate_mv_per_us=5.0, start=2e-6, stop=4e-6, step=1e-9, hit_high_first=False):
+    time = np.arange(0.0, stop, step)
+    shout = np.full_like(time, BASELINE)
+    ramping = time > start
+    shout[ramping] -= rate_mv_per_us * 1e-3 * (time[ramping] - start) / 1e-6
+    hit = np.where(BASELINE - shout >= trip_mv * 1e-3, VDD, 0.0)
+    if hit_high_first:
+        hit[:] = VDD
+    return time, shout, hit
+
+
+def test_trip_in_fc_through_the_sensitivity():
+    time, shout, hit = ramp_waves(3.0)
+    assert trim_bench.trip_charge(time, shout, hit, 2e-6, VDD, BASELINE, 3.0) == pytest.approx(1.0, abs=0.01)
+    assert trim_bench.trip_charge(time, shout, hit, 2e-6, VDD, BASELINE, 1.5) == pytest.approx(2.0, abs=0.02)
+
+
+def test_higher_trip_gives_higher_threshold():
+    low = trim_bench.trip_charge(*ramp_waves(2.0), 2e-6, VDD, BASELINE, 3.0)
+    high = trim_bench.trip_charge(*ramp_waves(6.0), 2e-6, VDD, BASELINE, 3.0)
+    assert low == pytest.approx(2.0 / 3.0, abs=0.01)
+    assert high == pytest.approx(2.0, abs=0.01)
+
+
+def test_hit_that_never_rises_fails():
+    time, shout, hit = ramp_waves(3.0)
+    with pytest.raises(ValueError):
+        trim_bench.trip_charge(time, shout, np.zeros_like(hit), 2e-6, VDD, BASELINE, 3.0)
+
+
+def test_hit_high_before_the_ramp_fires_with_no_charge():
+    time, shout, hit = ramp_waves(3.0, hit_high_first=True)
+    assert trim_bench.trip_charge(time, shout, hit, 2e-6, VDD, BASELINE, 3.0) == 0.0
+    time, shout, hit = ramp_waves(3.0)
+    assert trim_bench.trip_charge(time, shout, VDD - hit, 2e-6, VDD, BASELINE, 3.0) == 0.0
+
+
+def test_noise_sigma_matches_a_shaped_simulation():
+    sensitivity = 3e-3
+    target = 0.5e-3
+    sigma = trim_bench.noise_charge_sigma(target, sensitivity)
+    step = trim_bench.NOISE_STEP
+    tau = trim_bench.TAU_SHAPER
+    times = np.arange(0, 20 * tau, step)
+    response = sensitivity * 1e15 * (times / tau) * np.exp(1 - times / tau)
+    generator = np.random.default_rng(7)
+    charges = generator.normal(0, sigma, 200000)
+    output = np.convolve(charges, response)[len(response):len(charges)]
+    assert np.std(output) == pytest.approx(target, rel=0.05)
+
+
+def test_ramp_slope_on_a_crrc():
+    sensitivity = 3e-3
+    text = trim_bench.ramp_current(1e-6, 0.0, sensitivity, 3e-6)
+    values = [float(item) for item in text[4:-1].split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    slope = (currents[-1] - currents[-2]) / (times[-1] - times[-2])
+    volts_per_amp = sensitivity * 1e15 * math.e * trim_bench.TAU_SHAPER
+    assert slope * volts_per_amp == pytest.approx(5e3, rel=1e-6)
+
+
+def test_parse_figures_takes_named_numbers_only():
+    text = "noise = 3\nsens_mv_per_fc = 2.9e+00\nline without figure\nthr = oops\n"
+    assert trim_bench.parse_figures(text) == {"noise": 3.0, "sens_mv_per_fc": 2.9}
+
+
+def test_garbled_waves_fail(tmp_path):
+    path = tmp_path / "probe.txt"
+    path.write_text("0 0.45\n")
+    with pytest.raises(ValueError):
+        trim_bench.read_waves(path)
+    path.write_text("0 0.45 0 x\n")
+    with pytest.raises(ValueError):
+        trim_bench.read_waves(path)
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim_bench.main() != 0
