@@ -15,11 +15,12 @@ xdut vdd 0 qin vref high low low low low low low low low high high shout hit cha
 cshout shout 0 1p
 chit hit 0 20f
 
+.csparam supply={vdd}
 .control
 save i(vdd)
 tran 5n 3u
 meas tran supply_current avg i(vdd) from=2u to=3u
-let p_mw = -supply_current*{vdd}*1e3
+let p_mw = -supply_current*supply*1e3
 print p_mw
 .endc
 .end

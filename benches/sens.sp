@@ -22,9 +22,7 @@ save shout
 tran 1n 2.6u
 meas tran baseline avg v(shout) from=1.8u to=2u
 meas tran bottom min v(shout) from=2u to=2.5u
-meas tran t_peak when v(shout)=bottom fall=1 from=2u
 let mv_per_fc = (baseline - bottom)*1e3/10
-let peaking_ns = (t_peak - 2u)*1e9
-print mv_per_fc peaking_ns
+print mv_per_fc
 .endc
 .end

@@ -39,7 +39,7 @@ chitload hit 0 20f
 .csparam supply={vdd}
 .control
 save hit done shout trim4 trim3 trim2 trim1 trim0
-tran 1n 14u
+tran 4n 14u
 wrdata hits.txt v(hit) v(done) v(shout)
 let done_level = v(done)/supply
 meas tran t_done when done_level=0.5 rise=1

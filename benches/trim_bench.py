@@ -18,11 +18,11 @@ import numpy as np
 
 SEARCH_TEMP = 27.0
 TAU_SHAPER = 50e-9
-NOISE_STEP = 10e-9
+NOISE_STEP = 20e-9
 RAMP_MV_PER_US = 5.0
 CHARGE_TEST = 10e-15
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 CHANNEL = """\
 xdut vdd 0 qin vref thr0 thr1 thr2 thr3 thr4 trim0 trim1 trim2 trim3 trim4 rst_en shout hit channel
@@ -36,6 +36,16 @@ rvdd vdd_src vdd 0.5
 vref vref_src 0 0.6
 rvref vref_src vref 100
 """
+
+
+def stop_at_trip(ramp_start, vdd):
+    """Bench lines that end the transient at the first hit after the ramp's start.
+
+    Only the trip is wanted, and the reset that follows it would cost time for nothing.
+    """
+    element = f"btrip trip 0 v = v(hit) * (time > {ramp_start:.6e} ? 1 : 0)\n"
+    command = f"stop when v(trip) > {0.5 * vdd}\n"
+    return element, command
 
 
 def parse_figures(text):
@@ -77,22 +87,20 @@ def ramp_current(start, charge_offset_fc, sensitivity_v_per_fc, stop):
 def noise_charge_sigma(vnoise_rms, sensitivity_v_per_fc):
     """Charge per noise step that gives vnoise_rms at shout through the CR-RC.
 
-    Steps of charge q every t_s give a variance of q^2 S^2 e^2 tau / (4 t_s) at the output.
+    Current samples every t_s, joined by straight lines, have a flat spectrum well below 1/t_s,
+    and charges q = i t_s give a variance of q^2 S^2 e^2 tau / (4 t_s) at the output.
     """
     enc_coulomb = vnoise_rms / (sensitivity_v_per_fc * 1e15)
     return enc_coulomb / (math.e * math.sqrt(TAU_SHAPER / (4 * NOISE_STEP)))
 
 
 def noise_current(seed, sigma_charge, start, stop):
-    """Seeded piecewise-constant noise current over the search window only."""
+    """Seeded noise current over the search window only, a sample every NOISE_STEP."""
     generator = np.random.default_rng(seed)
     times = np.arange(start, stop, NOISE_STEP)
     values = generator.normal(0.0, sigma_charge / NOISE_STEP, len(times))
-    points = ["0 0"]
-    for time, value in zip(times, values):
-        points.append(f"{time:.6e} {value:.6e}")
-        points.append(f"{time + NOISE_STEP - 1e-11:.6e} {value:.6e}")
-    points.append(f"{stop + 1e-10:.6e} 0")
+    values[0] = values[-1] = 0.0
+    points = ["0 0"] + [f"{time:.6e} {value:.6e}" for time, value in zip(times, values)]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -159,15 +167,36 @@ class Sample:
             "",
         ])
 
+    def logic_subcircuit(self):
+        # the co-simulated logic is named from the project root, as in the plain decks
+        text = (self.root / "benches" / "trim_logic.sp").read_text()
+        vvp = self.root / "build" / "rtl" / "trim_search.vvp"
+        if not vvp.exists():
+            raise OSError(f"{vvp} is missing: run make rtl")
+        return text.replace("$ROOT", str(self.root))
+
     def run(self, name, text):
+        result = self.simulate(name, text)
+        if "Timestep too small" in result.stdout + result.stderr:
+            # the kit's MOS models now and then stall on a fixed step; one retry at half the
+            # largest step, with the same circuit, is logged beside the first attempt
+            (self.folder / f"{name}.log").rename(self.folder / f"{name}.first.log")
+            result = self.simulate(name, re.sub(r"^tran (\d+(?:\.\d+)?)n ",
+                                                lambda match: f"tran {float(match.group(1)) / 2:g}n ",
+                                                text, flags=re.M))
+        # a d_cosim that cannot load its logic only prints a line and simulates on
+        failed = re.search(r"^\s*Error|Unable to open|Timestep too small", result.stdout + result.stderr, re.M)
+        if result.returncode != 0 or failed:
+            raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
+        return parse_figures(result.stdout)
+
+    def simulate(self, name, text):
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                 capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-            raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
-        return parse_figures(result.stdout)
+        return result
 
     def probe(self):
         ramp_start = 2e-6
@@ -176,7 +205,7 @@ class Sample:
             "gain for 10 fc", SEARCH_TEMP,
             code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", 16, self.vdd)
             + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0) ac 1\n",
-            "save shout\ntran 1n 1.2u\n"
+            "tran 1n 1.2u\n"
             "meas tran baseline avg v(shout) from=0.3u to=0.5u\n"
             "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
             "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n"
@@ -184,11 +213,12 @@ class Sample:
             "let vnoise_rms = onoise_total\nprint vnoise_rms\n"))
         sensitivity = first_guess["sens_mv_per_fc"] * 1e-3
         ramp = ramp_current(ramp_start, 3.5, sensitivity, stop)
+        trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
         figures = self.run("probe", self.deck(
             "untrimmed trip at threshold code 6", SEARCH_TEMP,
             code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", 16, self.vdd)
-            + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n",
-            f"save shout hit xdut.vthr\ntran 2n {stop}\n"
+            + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n" + trip_element,
+            trip_command + f"save shout hit trip xdut.vthr\ntran 5n {stop}\ndelete all\n"
             "meas tran baseline avg v(shout) from=1.5u to=2u\n"
             "wrdata probe.txt v(shout) v(hit)\n"
             "op\nlet vthr_code6 = v(xdut.vthr)\nprint vthr_code6\n"
@@ -207,6 +237,7 @@ class Sample:
         ramp_start = 7.6e-6
         stop = 9.6e-6
         ramp = ramp_current(ramp_start, 0.0, sensitivity, stop)
+        trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
         figures = self.run("search", self.deck(
             "trim search then the trimmed trip at code 1", SEARCH_TEMP,
             "vcode1 code_one 0 {vdd}\n"
@@ -215,9 +246,9 @@ class Sample:
             "vstart start_src 0 pwl(0 0 300n 0 302n {vdd} 700n {vdd} 702n 0)\nrstart start_src start 100\n"
             "xlogic vdd clk rstn start hit 0 0 0 0 code_one thr4 thr3 thr2 thr1 thr0 "
             "trim4 trim3 trim2 trim1 trim0 rst_en done trim_logic\n"
-            f".include {self.root}/benches/trim_logic.sp\nchitload hit 0 20f\n"
-            f"inoise qin 0 {noise}\niramp qin 0 {ramp}\n",
-            f"save shout hit done trim0 trim1 trim2 trim3 trim4\ntran 2n {stop}\n"
+            + self.logic_subcircuit() + "\nchitload hit 0 20f\n"
+            f"inoise qin 0 {noise}\niramp qin 0 {ramp}\n" + trip_element,
+            trip_command + f"save shout hit trip done trim0 trim1 trim2 trim3 trim4\ntran 5n {stop}\ndelete all\n"
             f"let done_level = v(done)/{self.vdd}\n"
             "meas tran t_done when done_level=0.5 rise=1\n"
             f"let trim_level = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/{self.vdd}\n"
@@ -245,11 +276,12 @@ class Sample:
             "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n"))
         sensitivity = gain["sens_mv_per_fc"] * 1e-3
         ramp = ramp_current(ramp_start, 0.0, sensitivity, stop)
+        trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
         figures = self.run("measure", self.deck(
             "trimmed trip at code 1 at the sample temperature", self.temp,
             code_sources("thr", 1, self.vdd) + "\n" + code_sources("trim", code, self.vdd)
-            + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n",
-            f"save shout hit\ntran 2n {stop}\n"
+            + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n" + trip_element,
+            trip_command + f"save shout hit trip\ntran 5n {stop}\ndelete all\n"
             "meas tran baseline avg v(shout) from=1.5u to=2u\n"
             "wrdata measure.txt v(shout) v(hit)\n"))
         time, shout, hit = read_waves(self.folder / "measure.txt")

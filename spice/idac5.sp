@@ -1,3 +1,4 @@
+* written by scripts/gen_idac5.py; edit the script, not this file
 .subckt idac5 vdd vss out ret iref b0 b1 b2 b3 b4
 
 * reference

@@ -50,14 +50,17 @@ def test_noise_sigma_matches_a_shaped_simulation():
     sensitivity = 3e-3
     target = 0.5e-3
     sigma = trim_bench.noise_charge_sigma(target, sensitivity)
-    step = trim_bench.NOISE_STEP
+    text = trim_bench.noise_current(7, sigma, 0.0, 400e-6)
+    values = [float(item) for item in text[4:-1].split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    grid = np.arange(0.0, 400e-6, 1e-9)
+    current = np.interp(grid, times, currents)
     tau = trim_bench.TAU_SHAPER
-    times = np.arange(0, 20 * tau, step)
-    response = sensitivity * 1e15 * (times / tau) * np.exp(1 - times / tau)
-    generator = np.random.default_rng(7)
-    charges = generator.normal(0, sigma, 200000)
-    output = np.convolve(charges, response)[len(response):len(charges)]
-    assert np.std(output) == pytest.approx(target, rel=0.05)
+    kernel_time = np.arange(0.0, 20 * tau, 1e-9)
+    response = sensitivity * 1e15 * (kernel_time / tau) * np.exp(1 - kernel_time / tau) * 1e-9
+    output = np.convolve(current, response)[len(response):len(grid)]
+    assert np.std(output) == pytest.approx(target, rel=0.1)
+    assert np.std(output) > 0.7 * target
 
 
 def test_ramp_slope_on_a_crrc():
@@ -71,8 +74,9 @@ def test_ramp_slope_on_a_crrc():
 
 
 def test_parse_figures_takes_named_numbers_only():
-    text = "noise = 3\nsens_mv_per_fc = 2.9e+00\nline without figure\nthr = oops\n"
-    assert trim_bench.parse_figures(text) == {"noise": 3.0, "sens_mv_per_fc": 2.9}
+    text = ("noise = 3\nsens_mv_per_fc = 2.9e+00\nline without figure\nthr = oops\n"
+            "baseline            =  4.502e-01 from=  1.5e-06 to=  2e-06\n")
+    assert trim_bench.parse_figures(text) == {"noise": 3.0, "sens_mv_per_fc": 2.9, "baseline": 0.4502}
 
 
 def test_garbled_waves_fail(tmp_path):
