@@ -1,10 +1,11 @@
 """Trimmed and untrimmed thresholds of one mismatch sample, found by a slow input ramp.
 
-Three ngspice runs share the sample's seed:
-  probe   27 C, codes fixed (threshold 6, trim 16): gain for 10 fC, noise at shout, the untrimmed
-          trip, and vthr at codes 1 and 6
+Each sample takes these ngspice runs, which share its seed:
+  probe   27 C, trim 16: gain for 10 fC and noise at shout at threshold code 6, then vthr at
+          codes 1 and 6 and the untrimmed trip at code 6
   search  27 C, trim search with seeded input noise, then the trimmed trip at code 1
-  measure $SIGNOFF_TEMP, only where it is not 27 C: the trimmed trip again with the search's code
+  measure $SIGNOFF_TEMP, only where it is not 27 C: gain, and the trimmed trip again with the
+          search's code
 """
 
 import math
@@ -20,8 +21,14 @@ SEARCH_TEMP = 27.0
 TAU_SHAPER = 50e-9
 NOISE_STEP = 20e-9
 RAMP_MV_PER_US = 5.0
+# the untrimmed trip lies near 6 fC, and a slow ramp to it would pile enough charge on Cf to
+# push csaout out of its range at the fast corner; the figure is read from shout at the trip,
+# so the shaper's lag behind the ramp does not enter it
+UNTRIMMED_RAMP_MV_PER_US = 20.0
 CHARGE_TEST = 10e-15
 
+OPTIONS = ".options reltol=1e-4 method=gear"
+RETRY_OPTIONS = (".options gmin=1e-11", ".options gmin=1e-11 rshunt=1e12")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 CHANNEL = """\
@@ -69,7 +76,26 @@ def code_sources(prefix, code, vdd, names=None):
     return "\n".join(lines)
 
 
-def ramp_current(start, charge_offset_fc, sensitivity_v_per_fc, stop):
+def code_sequence_sources(prefix, codes, vdd):
+    """Code sources that step through (time, code) pairs, the first at time 0, with 2 ns edges."""
+    lines = []
+    for bit in range(5):
+        points = []
+        level = None
+        for time, code in codes:
+            new_level = vdd if (code >> bit) & 1 else 0.0
+            if level is None:
+                points.append(f"0 {new_level}")
+            else:
+                points.append(f"{time:.6e} {level} {time + 2e-9:.6e} {new_level}")
+            level = new_level
+        node = f"{prefix}{bit}"
+        lines.append(f"v{node} {node}_src 0 pwl({' '.join(points)})")
+        lines.append(f"r{node} {node}_src {node} 1k")
+    return "\n".join(lines)
+
+
+def ramp_current(start, charge_offset_fc, sensitivity_v_per_fc, stop, rate_mv_per_us=RAMP_MV_PER_US):
     """PWL of a current drawn from qin: a quick rise to an offset, then a slow ramp.
 
     A constant current I holds shout at I * S * e * tau below its baseline, where S is the
@@ -78,7 +104,7 @@ def ramp_current(start, charge_offset_fc, sensitivity_v_per_fc, stop):
     gain_v_per_c = sensitivity_v_per_fc * 1e15
     volts_per_amp = gain_v_per_c * math.e * TAU_SHAPER
     offset = charge_offset_fc * sensitivity_v_per_fc / volts_per_amp
-    slope = RAMP_MV_PER_US * 1e-3 / 1e-6 / volts_per_amp
+    slope = rate_mv_per_us * 1e-3 / 1e-6 / volts_per_amp
     knee = start + 300e-9
     end_current = offset + slope * (stop - knee)
     return f"pwl(0 0 {start:.6e} 0 {knee:.6e} {offset:.6e} {stop:.6e} {end_current:.6e})"
@@ -157,7 +183,7 @@ class Sample:
             f".temp {temp}",
             f".include {self.netlist}",
             f".param vdd={self.vdd}",
-            ".options reltol=1e-4 method=gear",
+            OPTIONS,
             CHANNEL.format(root=self.root, vdd=self.vdd),
             body,
             ".control",
@@ -177,13 +203,18 @@ class Sample:
 
     def run(self, name, text):
         result = self.simulate(name, text)
-        if "Timestep too small" in result.stdout + result.stderr:
-            # the kit's MOS models now and then stall on a fixed step; one retry at half the
-            # largest step, with the same circuit, is logged beside the first attempt
-            (self.folder / f"{name}.log").rename(self.folder / f"{name}.first.log")
-            result = self.simulate(name, re.sub(r"^tran (\d+(?:\.\d+)?)n ",
-                                                lambda match: f"tran {float(match.group(1)) / 2:g}n ",
-                                                text, flags=re.M))
+        for attempt, options in enumerate(RETRY_OPTIONS, start=1):
+            if "Timestep too small" not in result.stdout + result.stderr:
+                break
+            # the kit's MOS models now and then stall with 'timestep too small'; the same
+            # circuit is run again with a smaller largest step and more gmin, and every
+            # attempt keeps its own log
+            (self.folder / f"{name}.log").rename(self.folder / f"{name}.attempt{attempt}.log")
+            retry = text.replace(OPTIONS, OPTIONS + "\n" + options)
+            retry = re.sub(r"^tran (\d+(?:\.\d+)?)n ",
+                           lambda match: f"tran {float(match.group(1)) / (2 * attempt):g}n ",
+                           retry, flags=re.M)
+            result = self.simulate(name, retry)
         # a d_cosim that cannot load its logic only prints a line and simulates on
         failed = re.search(r"^\s*Error|Unable to open|Timestep too small", result.stdout + result.stderr, re.M)
         if result.returncode != 0 or failed:
@@ -198,37 +229,51 @@ class Sample:
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         return result
 
-    def probe(self):
-        ramp_start = 2e-6
-        stop = 6.5e-6
-        first_guess = self.run("gain", self.deck(
-            "gain for 10 fc", SEARCH_TEMP,
-            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", 16, self.vdd)
+    def gain(self, name, temp, trim, noise):
+        """Peak gain for 10 fC at threshold code 6, with the noise at shout where asked."""
+        control = ("tran 1n 1.2u\n"
+                   "meas tran baseline avg v(shout) from=0.3u to=0.5u\n"
+                   "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
+                   "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n")
+        if noise:
+            control += ("noise v(shout) iin dec 10 1k 1g\nsetplot noise2\n"
+                        "let vnoise_rms = onoise_total\nprint vnoise_rms\n")
+        return self.run(name, self.deck(
+            f"gain for 10 fc at {temp} c", temp,
+            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", trim, self.vdd)
             + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0) ac 1\n",
-            "tran 1n 1.2u\n"
-            "meas tran baseline avg v(shout) from=0.3u to=0.5u\n"
-            "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
-            "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n"
-            "noise v(shout) iin dec 10 1k 1g\nsetplot noise2\n"
-            "let vnoise_rms = onoise_total\nprint vnoise_rms\n"))
-        sensitivity = first_guess["sens_mv_per_fc"] * 1e-3
-        ramp = ramp_current(ramp_start, 3.5, sensitivity, stop)
+            control))
+
+    def trip(self, name, temp, threshold, trim, offset_fc, sensitivity_mv_per_fc, stop, after="",
+             rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None):
+        """Threshold in fC at fixed codes, by a ramp from offset_fc that starts at 2 us."""
+        ramp_start = 2e-6
+        ramp = ramp_current(ramp_start, offset_fc, sensitivity_mv_per_fc * 1e-3, stop, rate_mv_per_us)
         trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
-        figures = self.run("probe", self.deck(
-            "untrimmed trip at threshold code 6", SEARCH_TEMP,
-            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", 16, self.vdd)
+        figures = self.run(name, self.deck(
+            f"trip at threshold code {threshold}, trim {trim}", temp,
+            (threshold_sources or code_sources("thr", threshold, self.vdd)) + "\n"
+            + code_sources("trim", trim, self.vdd)
             + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n" + trip_element,
             trip_command + f"save shout hit trip xdut.vthr\ntran 5n {stop}\ndelete all\n"
             "meas tran baseline avg v(shout) from=1.5u to=2u\n"
-            "wrdata probe.txt v(shout) v(hit)\n"
-            "op\nlet vthr_code6 = v(xdut.vthr)\nprint vthr_code6\n"
-            f"alter vthr0 {self.vdd}\nalter vthr1 0\nalter vthr2 0\nop\n"
-            "let vthr_code1 = v(xdut.vthr)\nprint vthr_code1\n"))
-        time, shout, hit = read_waves(self.folder / "probe.txt")
-        code6 = trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
-                            first_guess["sens_mv_per_fc"])
-        step_fc = (figures["vthr_code1"] - figures["vthr_code6"]) * 1e3 / first_guess["sens_mv_per_fc"]
-        return first_guess, code6 - step_fc
+            f"wrdata {name}.txt v(shout) v(hit)\n" + after))
+        time, shout, hit = read_waves(self.folder / f"{name}.txt")
+        charge = trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
+                             sensitivity_mv_per_fc)
+        return charge, figures
+
+    def probe(self):
+        gain = self.gain("gain", SEARCH_TEMP, 16, noise=True)
+        code6, figures = self.trip(
+            "probe", SEARCH_TEMP, 6, 16, 3.5, gain["sens_mv_per_fc"], 3.8e-6,
+            "meas tran vthr_code1 avg v(xdut.vthr) from=0.9u to=1.2u\n"
+            "meas tran vthr_code6 avg v(xdut.vthr) from=1.7u to=2u\n",
+            rate_mv_per_us=UNTRIMMED_RAMP_MV_PER_US,
+            threshold_sources=code_sequence_sources("thr", ((0.0, 6), (0.5e-6, 1), (1.2e-6, 6)), self.vdd))
+        # five code steps of this sample, from vthr at rest at codes 1 and 6
+        step_fc = (figures["vthr_code1"] - figures["vthr_code6"]) * 1e3 / gain["sens_mv_per_fc"]
+        return gain, code6 - step_fc
 
     def search(self, gain):
         sensitivity = gain["sens_mv_per_fc"] * 1e-3
@@ -264,29 +309,9 @@ class Sample:
         return code, trimmed
 
     def measure(self, code):
-        ramp_start = 2e-6
-        stop = 4.5e-6
-        gain = self.run("hot_gain", self.deck(
-            "gain for 10 fc at the sample temperature", self.temp,
-            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", code, self.vdd)
-            + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0)\n",
-            "save shout\ntran 1n 1.2u\n"
-            "meas tran baseline avg v(shout) from=0.3u to=0.5u\n"
-            "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
-            "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n"))
-        sensitivity = gain["sens_mv_per_fc"] * 1e-3
-        ramp = ramp_current(ramp_start, 0.0, sensitivity, stop)
-        trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
-        figures = self.run("measure", self.deck(
-            "trimmed trip at code 1 at the sample temperature", self.temp,
-            code_sources("thr", 1, self.vdd) + "\n" + code_sources("trim", code, self.vdd)
-            + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n" + trip_element,
-            trip_command + f"save shout hit trip\ntran 5n {stop}\ndelete all\n"
-            "meas tran baseline avg v(shout) from=1.5u to=2u\n"
-            "wrdata measure.txt v(shout) v(hit)\n"))
-        time, shout, hit = read_waves(self.folder / "measure.txt")
-        return trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
-                           gain["sens_mv_per_fc"])
+        gain = self.gain("hot_gain", self.temp, code, noise=False)
+        charge, _ = self.trip("measure", self.temp, 1, code, 0.0, gain["sens_mv_per_fc"], 4.5e-6)
+        return charge
 
 
 def main():

@@ -71,6 +71,9 @@ def test_ramp_slope_on_a_crrc():
     slope = (currents[-1] - currents[-2]) / (times[-1] - times[-2])
     volts_per_amp = sensitivity * 1e15 * math.e * trim_bench.TAU_SHAPER
     assert slope * volts_per_amp == pytest.approx(5e3, rel=1e-6)
+    faster = trim_bench.ramp_current(1e-6, 0.0, sensitivity, 3e-6, rate_mv_per_us=20.0)
+    end_current = float(faster[4:-1].split()[-1])
+    assert end_current == pytest.approx(4 * currents[-1], rel=1e-6)
 
 
 def test_parse_figures_takes_named_numbers_only():
@@ -93,3 +96,12 @@ def test_missing_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert trim_bench.main() != 0
+
+
+def test_code_sequence_sources_switch_each_bit():
+    text = trim_bench.code_sequence_sources("thr", ((0.0, 6), (0.5e-6, 1), (1.2e-6, 6)), VDD)
+    lines = [line for line in text.splitlines() if line.startswith("v")]
+    assert len(lines) == 5
+    assert lines[0].endswith(f"pwl(0 0.0 5.000000e-07 0.0 5.020000e-07 {VDD} 1.200000e-06 {VDD} 1.202000e-06 0.0)")
+    assert lines[1].endswith(f"pwl(0 {VDD} 5.000000e-07 {VDD} 5.020000e-07 0.0 1.200000e-06 0.0 1.202000e-06 {VDD})")
+    assert lines[3].endswith("pwl(0 0.0 5.000000e-07 0.0 5.020000e-07 0.0 1.200000e-06 0.0 1.202000e-06 0.0)")

@@ -28,7 +28,32 @@ yet), made by `signoff run signoff/mamro.toml` in the CI run of 2026-12-21 on a 
 the landing (its report is build/signoff/mamro/report.json). Rows not met are marked and stand
 in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | status |
+|---|---|---|---|---|---|---|
+| sensitivity at 20 pF (mV/fC) | 2.4 to 3.6 | 2.96 | 2.77 | 2.84 | 3.10 | met |
+| ENC at 20 pF, estimate from .noise (e) | at most 1600 | 1356 | 1434 | 1119 | 1270 | met |
+| hit train after the trim search, code 1 (errors) | 0 | 0 | 0 | 0 | 0 | met |
+| phase margin of the csa, 5 pF / 30 pF (deg) | at least 50 | 72.6 / 112.9 | 72.4 / 112.3 | 72.5 / 109.4 | 73.6 / 115.0 | met |
+| phase margin of the shaper's OTA (deg) | at least 50 | 93.0 | 94.5 | 95.7 | 91.4 | met |
+| bias start-up after the ramp's end (us) | at most 10 | 0 | 0 | 0 | 0 | met (90 % is reached during the 1 us ramp) |
+| power at rest (mW) | at most 1.5 at tt | 0.81 | | | | met |
+| csa swing for 100 fC (V), own row | at least 0.2 | 0.182 | 0.166 | 0.171 | 0.201 | **not met**, pending |
+| vsref step, codes 0 to 31 (mV), own row | less than 0.1 | 0.029 | 0.059 | 0.022 | 0.014 | met |
+| charge released by the switch (fC), own row | at least -0.2 | +0.078 | +0.058 | +0.041 | +0.068 | met |
+| hysteresis over threshold LSB, own row | at most 0.33 | 0.25 | 0.23 | 0.27 | 0.29 | met |
+| csa phase margin in reset, 5 pF / 30 pF (deg), own row | at least 45 | 71.4 / 98.5 | 71.5 / 101.5 | 71.9 / 101.5 | 72.0 / 96.3 | met |
+| reset of a 50 ns hit, switch closed (ns), own row | at least 60 | 254 | 325 | 362 | 199 | met |
+| reset delay (ns), own row | 120 to 300 | 181 | 234 | 260 | 141 | met |
+| csaout drift over three 40 fC hits at code 20 (mV), own row | at most 10 | 1.6 | 2.0 | 1.9 | 0.6 | met |
+| time walk 5 to 80 fC (ns), stretch | under 20 | 28.4 | 33.9 | 28.3 | 23.3 | not met, stretch (bench by bench, see below) |
+| model peak against transistors (%) | at most 5 | | | | | not built, pending |
+| trim logic bench, reset test, flow slack and routing | 0 failures, 0 unknown, slack at least 0, 0 violations | | | | | not built, pending |
+
+TRIM_TABLE
+
+The time walk figures come from `signoff sim signoff/mamro.toml walk --corner C` run bench by
+bench on the same sources, because the CI run stopped at ff_1p32V_m40C with 'timestep too
+small' (a stretch row, so it gates nothing).
 
 ## Sign-off
 
