@@ -142,14 +142,36 @@ threshold code 31, which keeps the channel quiet until the first clock.
 Performance
 -----------
 
-The table gives the figures of the sign-off benches at the four corners. The run that made
-them is named in the README's table of results.
+.. list-table::
+   :header-rows: 1
 
-.. include:: results.rst
+   * - Figure
+     - Typical
+     - Range over the four corners
+   * - Sensitivity at 20 pF
+     - 2.96 mV/fC
+     - 2.77 to 3.10 mV/fC
+   * - ENC at 20 pF (estimate from .noise)
+     - 1356 e
+     - 1119 to 1434 e
+   * - Power at rest
+     - 0.81 mW
+     - 0.47 to 0.89 mW
+   * - Phase margin of the csa, 5 pF and 30 pF
+     - 72.6 and 112.9 deg
+     - at least 72.4 deg
+   * - Phase margin of the shaper's OTA
+     - 93 deg
+     - at least 91 deg
+   * - Time walk from 5 to 80 fC at code 1
+     - 28 ns
+     - 23 to 34 ns
 
-ENC is an estimate from .noise on the whole chain with the reset switch open, divided by the
-gain found for a 10 fC pulse. ngspice has no periodic noise analysis, so the noise of the
-clocked parts is not included.
+The figures come from the sign-off benches, in the CI run that the README's table of results
+names, except power at the corners other than typical and the time walk, which come from the
+same benches run one at a time with `signoff sim`. ENC is an estimate from .noise on the whole chain
+with the reset switch open, divided by the gain found for a 10 fC pulse. ngspice has no
+periodic noise analysis, so the noise of the clocked parts is not included.
 
 Limitations
 -----------

@@ -137,3 +137,21 @@ Logic not loaded in a command bench
 Noise with saved nodes
    A .noise analysis after a transient that saved only a few nodes stopped with 'no data saved
    for Noise analysis'. The noise benches save every node.
+
+Untrimmed trip lost at the fast corner
+   At ff_1p32V_m40C the ramp to the untrimmed trip near 6 fC put about 100 fC on Cf, which
+   pushed csaout against its upper limit, so shout turned back before the trip. The untrimmed
+   ramp now runs at 20 mV/us from 3.5 fC. The threshold is read from shout at the trip, so the
+   shaper's lag behind the faster ramp does not enter it.
+
+Operating points of single samples
+   A few mismatch samples stopped with 'timestep too small', once in an operating point at
+   threshold code 1 and otherwise during the search. The bench now starts every deck at a code
+   where the discriminator is far from balance, and a stalled run is repeated with a smaller
+   largest step and ten times the default gmin, with the first log kept beside the second.
+
+Gain read at a low threshold code
+   The gain for 10 fC came out 4 % higher at threshold code 1 than at code 6, because the
+   discriminator then fires early on the rising edge and its kickback reaches shout. The trim
+   bench reads the gain at code 6, where the discriminator fires late on the edge as in the
+   sensitivity bench at code 5, and the kickback is left for the discriminator's next revision.

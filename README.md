@@ -24,8 +24,8 @@ doc/design_review.rst.
 ## Results
 
 Every figure is from ngspice on the schematic with estimated wire loads (no block is drawn
-yet), made by `signoff run signoff/mamro.toml` in the CI run of 2026-12-21 on a clean clone of
-the landing (its report is build/signoff/mamro/report.json). Rows not met are marked and stand
+yet), made by `signoff run signoff/mamro.toml` in the run of `.ci/run` of 2026-12-21 on a clean clone
+of commit 5bc3a0a, which took 1224 s on 8 cores (its report is build/signoff/mamro/report.json). Rows not met are marked and stand
 in signoff/pending.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | status |
@@ -49,7 +49,17 @@ in signoff/pending.
 | model peak against transistors (%) | at most 5 | | | | | not built, pending |
 | trim logic bench, reset test, flow slack and routing | 0 failures, 0 unknown, slack at least 0, 0 violations | | | | | not built, pending |
 
-TRIM_TABLE
+Trim search and thresholds, 20 fixed-seed mismatch samples at each corner (10 at each end of
+the temperature range), thresholds at code 1 referred through each sample's own gain:
+
+| figure | limit | tt_1p20V_27C | ss_1p08V_85C at 27 C | ff_1p32V_m40C at 27 C | status |
+|---|---|---|---|---|---|
+| trimmed threshold, lowest to highest (fC) | | 0.51 to 1.40 | 0.12 to 1.26 | 0.68 to 1.28 | |
+| trimmed threshold, mean (fC) | | 0.94 | 0.97 | 0.89 | |
+| trimmed spread about the mean (fC) | at most 0.5 | 0.456 | 0.852 | 0.392 | met at tt and ff, **not met** at ss, pending |
+| untrimmed threshold at code 1, sigma (fC) | reported | 0.64 | | | |
+| untrimmed spread about the mean (fC) | reported | 1.57 | | | |
+| trimmed spread from -40 to 85 C (fC), stretch | 0.8 | 0.78 | | | stretch, printed only |
 
 The time walk figures come from `signoff sim signoff/mamro.toml walk --corner C` run bench by
 bench on the same sources, because the CI run stopped at ff_1p32V_m40C with 'timestep too
@@ -70,7 +80,7 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | command | what it does |
 |---|---|
 | `make demo` | builds the trim logic, runs the channel at tt_1p20V_27C through the trim search and the 80, 2, 20, 2, 80 fC hit train, and writes build/train.png of shout and hit |
-| `make check` | installs the Python packages, builds the logic, runs the project's own tests, prints signoff/pending and runs `signoff run` on the whole configuration (about 25 minutes on 8 cores) |
+| `make check` | installs the Python packages, builds the logic, runs the project's own tests, prints signoff/pending and runs `signoff run` on the whole configuration (about 20 minutes on 8 cores) |
 
 `make check` is the test command that CI (`.ci/run`) calls.
 
@@ -84,4 +94,4 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | signoff/ | the configuration, the locked limits and the pending list |
 | scripts/ | the DAC netlist generator and the train plot |
 | tests/ | tests of the measurement code, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures and the train plot |
+| doc/ | datasheet, design review, design failures, and train.png, written by scripts/plot_train.py from the train bench of that run at tt_1p20V_27C |
