@@ -1,12 +1,4 @@
-"""Trimmed and untrimmed thresholds of one mismatch sample, found by a slow input ramp.
-
-Each sample takes these ngspice runs, which share its seed:
-  probe   27 C, trim 16: gain for 10 fC and noise at shout at threshold code 6, then vthr at
-          codes 1 and 6 and the untrimmed trip at code 6
-  search  27 C, trim search with seeded input noise, then the trimmed trip at code 1
-  measure $SIGNOFF_TEMP, only where it is not 27 C: gain, and the trimmed trip again with the
-          search's code
-"""
+"""Trimmed and untrimmed thresholds of one mismatch sample, found by a slow input ramp."""
 
 import math
 import os

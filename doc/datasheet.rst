@@ -139,6 +139,15 @@ threshold code 31, which keeps the channel quiet until the first clock.
    * - total, start to done
      - about 61 (6.1 us)
 
+The trim bench checks the search on fixed-seed mismatch samples. For each sample it finds the
+gain for 10 fC and the noise at shout by .noise at 27 C, runs the search at 27 C with a seeded
+input noise current scaled so that shout carries that noise, and then finds the trimmed
+threshold at code 1 with a slow current ramp drawn out of qin. The threshold is shout's
+distance below its baseline when hit rises, divided by the sample's gain. Where the sample's
+temperature is not 27 C, the trimmed threshold is found again at that temperature with the
+code of the search. The untrimmed threshold is found at code 6 with trim 16, less five code
+steps of the same sample, because some untrimmed channels fire at code 1 with no charge.
+
 Performance
 -----------
 
