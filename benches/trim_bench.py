@@ -17,7 +17,6 @@ RAMP_MV_PER_US = 5.0
 # push csaout out of its range at the fast corner; the figure is read from shout at the trip,
 # so the shaper's lag behind the ramp does not enter it
 UNTRIMMED_RAMP_MV_PER_US = 20.0
-CHARGE_TEST = 10e-15
 
 OPTIONS = ".options reltol=1e-4 method=gear"
 RETRY_OPTIONS = (".options gmin=1e-11", ".options gmin=1e-11 rshunt=1e12")
@@ -57,7 +56,7 @@ def parse_figures(text):
     return figures
 
 
-def code_sources(prefix, code, vdd, names=None):
+def code_sources(prefix, code, vdd):
     """DC sources with 1 kOhm outputs for a 5-bit code, LSB first."""
     lines = []
     for bit in range(5):
@@ -125,14 +124,15 @@ def noise_current(seed, sigma_charge, start, stop):
 def trip_charge(time, shout, hit, ramp_start, vdd, baseline, sensitivity_v_per_fc):
     """Threshold in fC: shout's distance below its baseline where hit first rises after ramp_start.
 
-    A hit already high at the ramp's start means the channel fires with no charge, and gives 0.
+    A hit already high at the ramp's start means the channel fires with no charge. Its threshold
+    lies below the baseline by an unknown amount, so the sample fails instead of reading 0.
     """
     after = time >= ramp_start
     if not np.any(after):
         raise ValueError("no samples after the ramp's start")
     index = np.argmax(after)
     if hit[index] > 0.5 * vdd:
-        return 0.0
+        raise ValueError("hit is high before the ramp: the channel fires with no charge")
     above = np.nonzero(after & (hit > 0.5 * vdd))[0]
     if len(above) == 0:
         raise ValueError("hit never rose during the ramp")

@@ -147,8 +147,9 @@ Untrimmed trip lost at the fast corner
 Operating points of single samples
    A few mismatch samples stopped with 'timestep too small', once in an operating point at
    threshold code 1 and otherwise during the search. The bench now starts every deck at a code
-   where the discriminator is far from balance, and a stalled run is repeated with a smaller
-   largest step and ten times the default gmin, with the first log kept beside the second.
+   where the discriminator is far from balance, and a stalled run is repeated at most twice,
+   first with half the largest step and ten times the default gmin, then with a quarter of the
+   step and a 1 TOhm shunt on every node as well. Every attempt keeps its own log.
 
 Gain read at a low threshold code
    The gain for 10 fC came out 4 % higher at threshold code 1 than at code 6, because the

@@ -39,11 +39,13 @@ def test_hit_that_never_rises_fails():
         trim_bench.trip_charge(time, shout, np.zeros_like(hit), 2e-6, VDD, BASELINE, 3.0)
 
 
-def test_hit_high_before_the_ramp_fires_with_no_charge():
+def test_hit_high_before_the_ramp_fails():
     time, shout, hit = ramp_waves(3.0, hit_high_first=True)
-    assert trim_bench.trip_charge(time, shout, hit, 2e-6, VDD, BASELINE, 3.0) == 0.0
+    with pytest.raises(ValueError):
+        trim_bench.trip_charge(time, shout, hit, 2e-6, VDD, BASELINE, 3.0)
     time, shout, hit = ramp_waves(3.0)
-    assert trim_bench.trip_charge(time, shout, VDD - hit, 2e-6, VDD, BASELINE, 3.0) == 0.0
+    with pytest.raises(ValueError):
+        trim_bench.trip_charge(time, shout, VDD - hit, 2e-6, VDD, BASELINE, 3.0)
 
 
 def test_noise_sigma_matches_a_shaped_simulation():
