@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mamro.toml
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all rtl idac5 deps test signoff check demo clean
+.PHONY: all rtl deps test signoff check demo crossings clean
 
 all: rtl
 
@@ -11,10 +11,6 @@ rtl: build/rtl/trim_search.vvp
 build/rtl/trim_search.vvp: rtl/trim_search.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
-
-# the dac netlist is generated, see its first line
-idac5:
-	$(PYTHON) scripts/gen_idac5.py > spice/idac5.sp
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,3 +34,7 @@ demo: deps rtl
 
 clean:
 	rm -rf build
+
+# crossings of the ranges, outside CI; doc/crossings.rst records the results
+crossings: rtl
+	signoff sim crossings/mamro_crossings.toml startup stab_csa pedestal stab_shaper sens vsref_step hyst reset_short train --out build/crossings

@@ -16,10 +16,12 @@ vrst rstd 0 {vdd}
 rrst rstd rst 1k
 vrstb rstbd 0 0
 rrstb rstbd rstb 1k
-* shaper as the load
+* shaper as the load, its reference from refdiv
 xshaper vdd vss out shout sref ib_ota shaper
 .include ../spice/shaper.sp
-vsref sref 0 0.45
+vref vref_src 0 0.6
+rvref vref_src vref 100
+xrefdiv vdd vss vref sref refdiv
 cshout shout vss 1p
 
 .control

@@ -1,7 +1,8 @@
 hit train after the trim search, threshold code 1
 
-.param tstart=9u
+.param tstart=7.2u
 .param spacing=1u
+.param cdet=20p
 
 * supply, reference, clock
 vdd vdd_src 0 {vdd}
@@ -17,7 +18,7 @@ rstart start_src start 100
 vcode1 code_one 0 {vdd}
 
 * detector: 80, 2, 20, 2, 80 fc at 1 us, 30 ns rise and 80 ns fall
-cdet qin 0 20p
+cdet qin 0 {cdet}
 iin qin 0 pwl(0 0
 + {tstart} 0 {tstart+30n} 1.4545u {tstart+110n} 0
 + {tstart+spacing} 0 {tstart+spacing+30n} 36.36n {tstart+spacing+110n} 0
@@ -36,14 +37,17 @@ xlogic vdd clk rstn start hit 0 0 0 0 code_one thr4 thr3 thr2 thr1 thr0 trim4 tr
 .include trim_logic.sp
 chitload hit 0 20f
 
+* the armed latch keeps either state while hit is high at the operating point, so start it armed
+.nodeset v(xdut.xreset.armed)={vdd} v(xdut.xreset.armedb)=0
+
 .csparam supply={vdd}
 .control
 save hit done shout trim4 trim3 trim2 trim1 trim0
-tran 4n 14u
+tran 4n 12.2u
 wrdata hits.txt v(hit) v(done) v(shout)
 let done_level = v(done)/supply
 meas tran t_done when done_level=0.5 rise=1
 let trim_code = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/supply
-meas tran trim_found find trim_code at=8.9u
+meas tran trim_found find trim_code at=7.1u
 .endc
 .end

@@ -4,8 +4,9 @@ aadc [clk rstn start hit c4 c3 c2 c1 c0] [dclk drstn dstart dhit dc4 dc3 dc2 dc1
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
 alogic [dclk drstn dstart dhit dc4 dc3 dc2 dc1 dc0] [dt4 dt3 dt2 dt1 dt0 dr4 dr3 dr2 dr1 dr0 den ddone] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search.vvp"]
-* unknown outputs read as the reset state (threshold 31, trim 16, reset disabled), so the operating
-* point never balances the discriminator at its own baseline and needs no second solution
+* unknown outputs read as the reset state (threshold 31, trim 16, reset disabled) once the logic runs;
+* at the operating point every bridge still drives low (threshold 0, trim 0), which puts vthr about
+* 10 mv above the baseline, so the discriminator is decided there too
 ahigh [dt4 dt3 dt2 dt1 dt0 dr4] [lt4 lt3 lt2 lt1 lt0 lr4] high_at_reset
 .model high_at_reset dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=2n t_fall=2n
 alow [dr3 dr2 dr1 dr0 den ddone] [lr3 lr2 lr1 lr0 len done] low_at_reset
@@ -23,20 +24,5 @@ rr2 lr2 trim2 1k
 rr1 lr1 trim1 1k
 rr0 lr0 trim0 1k
 ren len rst_en 1k
-
-
-* weak pulls hold the reset state while the bridges are still undriven at the operating point
-rp4 thr4 vdd 1meg
-rp3 thr3 vdd 1meg
-rp2 thr2 vdd 1meg
-rp1 thr1 vdd 1meg
-rp0 thr0 vdd 1meg
-rq4 trim4 vdd 1meg
-rq3 trim3 0 1meg
-rq2 trim2 0 1meg
-rq1 trim1 0 1meg
-rq0 trim0 0 1meg
-rqe rst_en 0 1meg
-rqd done 0 1meg
 
 .ends

@@ -12,9 +12,9 @@ vstart start_src 0 pwl(0 0 1u 0 1.002u {vdd} 1.4u {vdd} 1.402u 0)
 rstart start_src start 100
 vcode1 code_one 0 {vdd}
 
-* 5 fc at 9 us, 80 fc at 10 us
+* 5 fc at 7.2 us, 80 fc at 8.2 us
 cdet qin 0 20p
-iin qin 0 pwl(0 0 9u 0 9.03u 90.9n 9.11u 0 10u 0 10.03u 1.4545u 10.11u 0)
+iin qin 0 pwl(0 0 7.2u 0 7.23u 90.9n 7.31u 0 8.2u 0 8.23u 1.4545u 8.31u 0)
 
 xdut vdd 0 qin vref thr0 thr1 thr2 thr3 thr4 trim0 trim1 trim2 trim3 trim4 rst_en shout hit channel
 .include ../spice/channel.sp
@@ -26,14 +26,17 @@ xlogic vdd clk rstn start hit 0 0 0 0 code_one thr4 thr3 thr2 thr1 thr0 trim4 tr
 .include trim_logic.sp
 chitload hit 0 20f
 
+* the armed latch keeps either state while hit is high at the operating point, so start it armed
+.nodeset v(xdut.xreset.armed)={vdd} v(xdut.xreset.armedb)=0
+
 .csparam supply={vdd}
 .control
 save hit done
-tran 1n 10.5u
+tran 1n 8.7u
 let hit_level = v(hit)/supply
-meas tran t_small when hit_level=0.5 rise=1 from=9u to=10u
-meas tran t_large when hit_level=0.5 rise=1 from=10u to=10.5u
-let walk_ns = ((t_small - 9u) - (t_large - 10u))*1e9
+meas tran t_small when hit_level=0.5 rise=1 from=7.2u to=8.2u
+meas tran t_large when hit_level=0.5 rise=1 from=8.2u to=8.7u
+let walk_ns = ((t_small - 7.2u) - (t_large - 8.2u))*1e9
 print walk_ns
 .endc
 .end

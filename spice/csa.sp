@@ -32,7 +32,10 @@ xcf in out cap_cmim w=18.2u l=18.2u ; 0.5 pF
 * dc feedback
 xpfd fbgate fbgate out vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; diode from out, so the gate follows out
 xnfd fbgate vgfb vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/20 of the 1 uA reference
-xpfb in fbgate out vdd sg13_lv_pmos w=0.2u l=5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u ; 1/50 of the diode, about 1 nA at full swing
+xpfb in fbgate out vdd sg13_lv_pmos w=2.4u l=5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 1/4 of the diode, about 13 nA at full swing, 2 Mohm at rest
+* the input gate leaks about 0.1 nA into in at tt, and the reset switch shorts the drop that this
+* leaves across xpfb, so every reset takes ig times the 1 us decay (0.1 fC) off cf. A stronger xpfb
+* costs sensitivity and linearity at ff, because small pulses then decay faster than large ones.
 xpclamp in in out vdd sg13_lv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pulls in up from the power-up state, off below 0.3 V of signal
 
 * reset switch

@@ -15,11 +15,17 @@ xmap4 armedb armed a2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xman3 armedb hitb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xman4 armedb armed vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* set is hit and armed
-xmgs1 s1 hitb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgs2 set armedb s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* set is hit, armed and enabled
+* no cycle may start while the reset is disabled, because one begun by a hit during the trim
+* search would close the switch as soon as rst_en rises
+xmep1 enb rst_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmen1 enb rst_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmgs1 s1 hitb vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three in series, wider
+xmgs2 s2 armedb s1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmgs5 set enb s2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmgs3 set hitb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmgs4 set armedb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmgs6 set enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * cycle latch
 xmlp1 q1 endp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,21 +44,26 @@ xmbp2 qd qn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmbn2 qd qn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * delay past charge collection
-xrdelay qd d1 vss rppd w=0.5u l=140u ; 73 kohm, with 2 pf about 180 ns to the trigger point
-xcdelay d1 vss cap_cmim w=36.5u l=36.5u ; 2 pf
-xmdis1 d1 qn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; quick discharge so the next hit sees a full delay
+* small cap and long resistors, because every charge taken from vdd here reaches csaout about
+* 43 times over through the supply resistance; 0.5 pf draws 0.6 pc a cycle against 2.4 pc
+xrdelay qd d1 vss rppd w=0.5u l=500u ; about 260 kohm, with 0.5 pf about 190 ns to the trigger point
+xcdelay d1 vss cap_cmim w=18.2u l=18.2u ; 0.5 pf
+xmdis1 d1 qn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; empties d1 in a few ns, so the next hit sees a full delay
 
 * schmitt trigger on the delay node
-xmsp1 sp1 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmsp2 s1n d1 sp1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmsp3 sp1 s1n vss vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; feedback sets the falling threshold
-xmsn1 sn1 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmsn2 s1n d1 sn1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmsn3 sn1 s1n vdd vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; feedback raises the rising threshold above mid-rail
-xmdp dly s1n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdn dly s1n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long devices hold the crowbar current to about 1 uA while d1 ramps through the thresholds
+xmsp1 sp1 d1 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starved, about a third of the nmos length
+xmsp2 s1n d1 sp1 vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsp3 sp1 s1n vss vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback sets the falling threshold
+xmsn1 sn1 d1 vss vss sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starved input pair
+xmsn2 s1n d1 sn1 vss sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsn3 sn1 s1n vdd vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; feedback raises the rising threshold to about 0.7 vdd
+xmdp dly s1n vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow input edge, so this stage is starved too
+xmdn dly s1n vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * switch drivers, gated by rst_en
+* the edges stay fast because slow edges skew rst against rstb, and the skew kicks the csa
+* output far more than a sharp edge does
 xmgp1 rstb dly vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgp2 rstb rst_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgn1 rstb dly g1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair of the nand
@@ -61,18 +72,18 @@ xmrp rst rstb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xmrn rst rstb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * reset pulse width
-xrwidth dly d2 vss rppd w=0.5u l=200u ; 42 kohm, with 2 pf about 120 ns of reset, near five switch time constants
-xcwidth d2 vss cap_cmim w=36.5u l=36.5u ; 2 pf
-xmdis2 d2 s1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrwidth dly d2 vss rppd w=0.5u l=600u ; about 310 kohm, with 0.5 pf about 270 ns of reset at tt and 200 ns at ff
+xcwidth d2 vss cap_cmim w=18.2u l=18.2u ; 0.5 pf
+xmdis2 d2 s1n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* schmitt trigger on the width node
-xmtp1 tp1 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmtp2 s2n d2 tp1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmtp3 tp1 s2n vss vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmtn1 tn1 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtn2 s2n d2 tn1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtn3 tn1 s2n vdd vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmep endp s2n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmen endp s2n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* schmitt trigger on the width node, sized as the one on d1
+xmtp1 tp1 d2 vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtp2 s2n d2 tp1 vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtp3 tp1 s2n vss vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtn1 tn1 d2 vss vss sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtn2 s2n d2 tn1 vss sg13_lv_nmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtn3 tn1 s2n vdd vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmep endp s2n vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmen endp s2n vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends
