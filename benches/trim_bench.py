@@ -9,10 +9,22 @@ from pathlib import Path
 
 import numpy as np
 
+try:
+    from benches import noise_source
+except ImportError:
+    import noise_source
+
 SEARCH_TEMP = 27.0
 TAU_SHAPER = 50e-9
-NOISE_STEP = 20e-9
 RAMP_MV_PER_US = 5.0
+# done rises on the clock edge at 6.35 us and the search takes its last sample of hit 500 ns
+# before; the noise covers that sample and has faded out before done
+DONE_TIME = 6.354e-6
+NOISE_START = 0.2e-6
+NOISE_QUIET_FROM = 5.86e-6
+NOISE_FADE = 300e-9
+SEARCH_RAMP_START = 7.2e-6
+BASELINE_WINDOW = 400e-9
 # the untrimmed trip lies near 6 fC, and a slow ramp to it would pile enough charge on Cf to
 # push csaout out of its range at the fast corner; the figure is read from shout at the trip,
 # so the shaper's lag behind the ramp does not enter it
@@ -28,7 +40,9 @@ xdut vdd 0 qin vref thr0 thr1 thr2 thr3 thr4 trim0 trim1 trim2 trim3 trim4 rst_e
 .include {root}/spice/shaper.sp
 .include {root}/spice/threshold.sp
 cshout shout 0 1p
-cdet qin 0 20p
+cdet qin detector_return 20p
+{detector}
+.nodeset v(xdut.xreset.armed)={{vdd}} v(xdut.xreset.armedb)=0
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5
 vref vref_src 0 0.6
@@ -101,26 +115,6 @@ def ramp_current(start, charge_offset_fc, sensitivity_v_per_fc, stop, rate_mv_pe
     return f"pwl(0 0 {start:.6e} 0 {knee:.6e} {offset:.6e} {stop:.6e} {end_current:.6e})"
 
 
-def noise_charge_sigma(vnoise_rms, sensitivity_v_per_fc):
-    """Charge per noise step that gives vnoise_rms at shout through the CR-RC.
-
-    Current samples every t_s, joined by straight lines, have a flat spectrum well below 1/t_s,
-    and charges q = i t_s give a variance of q^2 S^2 e^2 tau / (4 t_s) at the output.
-    """
-    enc_coulomb = vnoise_rms / (sensitivity_v_per_fc * 1e15)
-    return enc_coulomb / (math.e * math.sqrt(TAU_SHAPER / (4 * NOISE_STEP)))
-
-
-def noise_current(seed, sigma_charge, start, stop):
-    """Seeded noise current over the search window only, a sample every NOISE_STEP."""
-    generator = np.random.default_rng(seed)
-    times = np.arange(start, stop, NOISE_STEP)
-    values = generator.normal(0.0, sigma_charge / NOISE_STEP, len(times))
-    values[0] = values[-1] = 0.0
-    points = ["0 0"] + [f"{time:.6e} {value:.6e}" for time, value in zip(times, values)]
-    return "pwl(" + " ".join(points) + ")"
-
-
 def trip_charge(time, shout, hit, ramp_start, vdd, baseline, sensitivity_v_per_fc):
     """Threshold in fC: shout's distance below its baseline where hit first rises after ramp_start.
 
@@ -142,11 +136,35 @@ def trip_charge(time, shout, hit, ramp_start, vdd, baseline, sensitivity_v_per_f
     return (baseline - shout_trip) * 1e3 / sensitivity_v_per_fc
 
 
-def read_waves(path):
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] < 4 or table.shape[0] < 10:
-        raise ValueError(f"{path}: expected time, shout, time, hit columns")
-    return table[:, 0], table[:, 1], table[:, 3]
+def quiet_baseline(time, shout, hit, reset, check_from, start, stop, vdd):
+    """Time average of shout from start to stop, on a channel that is quiet from check_from.
+
+    A hit or a reset anywhere from check_from to stop fails the sample, because either one
+    moves shout off the baseline that the trip is measured from.
+    """
+    if not (check_from <= start < stop) or time[0] > check_from or time[-1] < stop:
+        raise ValueError("the waves do not cover the baseline window")
+    checked = (time >= check_from) & (time <= stop)
+    if np.any(hit[checked] > 0.5 * vdd):
+        raise ValueError("hit rose in the baseline window")
+    if np.any(reset[checked] > 0.5 * vdd):
+        raise ValueError("the reset closed in the baseline window")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    level = np.interp(grid, time, shout)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def read_waves(path, signals=2):
+    """Time and the signal columns of a wrdata file of as many vectors."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from error
+    if table.shape[1] != 2 * signals or table.shape[0] < 10:
+        raise ValueError(f"{path}: expected {signals} pairs of time and value columns")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise ValueError(f"{path}: time is not monotonic")
+    return (table[:, 0],) + tuple(table[:, 2 * index + 1] for index in range(signals))
 
 
 class Sample:
@@ -167,7 +185,7 @@ class Sample:
             lines.append(f"osdi {osdi / (model + '.osdi')}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, title, temp, body, control):
+    def deck(self, title, temp, body, control, detector="vdetector detector_return 0 0"):
         # the header's own .temp is overridden by the later line, because the trim runs at 27 C
         return "\n".join([
             title,
@@ -176,7 +194,7 @@ class Sample:
             f".include {self.netlist}",
             f".param vdd={self.vdd}",
             OPTIONS,
-            CHANNEL.format(root=self.root, vdd=self.vdd),
+            CHANNEL.format(root=self.root, vdd=self.vdd, detector=detector),
             body,
             ".control",
             control,
@@ -208,7 +226,8 @@ class Sample:
                            retry, flags=re.M)
             result = self.simulate(name, retry)
         # a d_cosim that cannot load its logic only prints a line and simulates on
-        failed = re.search(r"^\s*Error|Unable to open|Timestep too small", result.stdout + result.stderr, re.M)
+        failed = re.search(r"^\s*Error|Unable to open|cannot open file|Timestep too small",
+                           result.stdout + result.stderr, re.M)
         if result.returncode != 0 or failed:
             raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
         return parse_figures(result.stdout)
@@ -228,13 +247,16 @@ class Sample:
                    "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
                    "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n")
         if noise:
-            control += ("noise v(shout) iin dec 10 1k 1g\nsetplot noise2\n"
-                        "let vnoise_rms = onoise_total\nprint vnoise_rms\n")
+            control += ("noise v(shout) vdetector dec 20 1k 1g\n"
+                        f"setplot noise1\nwrdata {name}_noise.txt onoise_spectrum\n"
+                        "setplot noise2\nlet vnoise_rms = onoise_total\nprint vnoise_rms\n"
+                        "ac dec 20 1k 1g\nlet transfer = mag(v(shout))\n"
+                        f"wrdata {name}_transfer.txt transfer\n")
         return self.run(name, self.deck(
             f"gain for 10 fc at {temp} c", temp,
             code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", trim, self.vdd)
-            + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0) ac 1\n",
-            control))
+            + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0)\n",
+            control, detector="vdetector detector_return 0 dc 0 ac 1"))
 
     def trip(self, name, temp, threshold, trim, offset_fc, sensitivity_mv_per_fc, stop, after="",
              rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None):
@@ -267,12 +289,30 @@ class Sample:
         step_fc = (figures["vthr_code1"] - figures["vthr_code6"]) * 1e3 / gain["sens_mv_per_fc"]
         return gain, code6 - step_fc
 
+    def noise(self, gain):
+        """Source in series with the detector for this sample, checked against its .noise target.
+
+        The samples are played by a filesource, because a PWL would set a breakpoint at each of
+        them and slow the search down.
+        """
+        frequency, density, transfer = noise_source.read_spectrum(
+            self.folder / "gain_noise.txt", self.folder / "gain_transfer.txt")
+        step = noise_source.STEP
+        source = noise_source.source_density(frequency, density, transfer)
+        record = noise_source.synthesise(self.seed, frequency, source, step)
+        noise_source.check_record(record, step, frequency, density, transfer, gain["vnoise_rms"])
+        table = (self.folder / "search_noise.txt").resolve()
+        noise_source.write_table(
+            table, noise_source.faded(record, step, NOISE_START, NOISE_QUIET_FROM, NOISE_FADE), step)
+        return ("adetector %vd([detector_return 0]) detector_noise\n"
+                f'.model detector_noise filesource (file="{table}" amploffset=[0] amplscale=[1] '
+                "timeoffset=0 timescale=1 timerelative=false amplstep=false)")
+
     def search(self, gain):
         sensitivity = gain["sens_mv_per_fc"] * 1e-3
-        sigma = noise_charge_sigma(gain["vnoise_rms"], sensitivity)
-        noise = noise_current(self.seed, sigma, 0.3e-6, 7.2e-6)
-        ramp_start = 7.6e-6
-        stop = 9.6e-6
+        noise = self.noise(gain)
+        ramp_start = SEARCH_RAMP_START
+        stop = ramp_start + 2e-6
         ramp = ramp_current(ramp_start, 0.0, sensitivity, stop)
         trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
         figures = self.run("search", self.deck(
@@ -284,20 +324,24 @@ class Sample:
             "xlogic vdd clk rstn start hit 0 0 0 0 code_one thr4 thr3 thr2 thr1 thr0 "
             "trim4 trim3 trim2 trim1 trim0 rst_en done trim_logic\n"
             + self.logic_subcircuit() + "\nchitload hit 0 20f\n"
-            f"inoise qin 0 {noise}\niramp qin 0 {ramp}\n" + trip_element,
-            trip_command + f"save shout hit trip done trim0 trim1 trim2 trim3 trim4\ntran 5n {stop}\ndelete all\n"
+            f"iramp qin 0 {ramp}\n" + trip_element,
+            trip_command + "save shout hit xdut.rst trip done trim0 trim1 trim2 trim3 trim4\n"
+            f"tran 5n {stop}\ndelete all\n"
             f"let done_level = v(done)/{self.vdd}\n"
             "meas tran t_done when done_level=0.5 rise=1\n"
             f"let trim_level = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/{self.vdd}\n"
             f"meas tran trim_code find trim_level at={ramp_start - 50e-9}\n"
-            f"meas tran baseline avg v(shout) from={ramp_start - 400e-9} to={ramp_start}\n"
-            "wrdata search.txt v(shout) v(hit)\n"))
-        if figures.get("t_done", 1.0) > ramp_start - 400e-9:
-            raise RuntimeError("search: the trim search did not finish before the ramp")
+            "wrdata search.txt v(shout) v(hit) v(xdut.rst)\n",
+            detector=noise))
+        # an extra or a lost clock edge moves done, and the noise would then miss hit samples
+        t_done = figures.get("t_done", 1.0)
+        if abs(t_done - DONE_TIME) > 50e-9:
+            raise RuntimeError(f"search: done at {t_done:.4g} s instead of {DONE_TIME:.4g} s")
         code = int(round(figures["trim_code"]))
-        time, shout, hit = read_waves(self.folder / "search.txt")
-        trimmed = trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
-                              gain["sens_mv_per_fc"])
+        time, shout, hit, reset = read_waves(self.folder / "search.txt", 3)
+        baseline = quiet_baseline(time, shout, hit, reset, t_done, ramp_start - BASELINE_WINDOW,
+                                  ramp_start, self.vdd)
+        trimmed = trip_charge(time, shout, hit, ramp_start, self.vdd, baseline, gain["sens_mv_per_fc"])
         return code, trimmed
 
     def measure(self, code):

@@ -1,7 +1,9 @@
 .subckt trim_logic vdd clk rstn start hit c4 c3 c2 c1 c0 thr4 thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 rst_en done
 
+* one threshold and no unknown band, because Icarus takes 0 to x and x to 1 as two rising edges
+* and a time point inside a clock edge would give the search an extra clock
 aadc [clk rstn start hit c4 c3 c2 c1 c0] [dclk drstn dstart dhit dc4 dc3 dc2 dc1 dc0] to_logic
-.model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 alogic [dclk drstn dstart dhit dc4 dc3 dc2 dc1 dc0] [dt4 dt3 dt2 dt1 dt0 dr4 dr3 dr2 dr1 dr0 den ddone] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search.vvp"]
 * unknown outputs read as the reset state (threshold 31, trim 16, reset disabled) once the logic runs;

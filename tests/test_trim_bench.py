@@ -48,23 +48,6 @@ def test_hit_high_before_the_ramp_fails():
         trim_bench.trip_charge(time, shout, VDD - hit, 2e-6, VDD, BASELINE, 3.0)
 
 
-def test_noise_sigma_matches_a_shaped_simulation():
-    sensitivity = 3e-3
-    target = 0.5e-3
-    sigma = trim_bench.noise_charge_sigma(target, sensitivity)
-    text = trim_bench.noise_current(7, sigma, 0.0, 400e-6)
-    values = [float(item) for item in text[4:-1].split()]
-    times, currents = np.array(values[0::2]), np.array(values[1::2])
-    grid = np.arange(0.0, 400e-6, 1e-9)
-    current = np.interp(grid, times, currents)
-    tau = trim_bench.TAU_SHAPER
-    kernel_time = np.arange(0.0, 20 * tau, 1e-9)
-    response = sensitivity * 1e15 * (kernel_time / tau) * np.exp(1 - kernel_time / tau) * 1e-9
-    output = np.convolve(current, response)[len(response):len(grid)]
-    assert np.std(output) == pytest.approx(target, rel=0.1)
-    assert np.std(output) > 0.7 * target
-
-
 def test_ramp_slope_on_a_crrc():
     sensitivity = 3e-3
     text = trim_bench.ramp_current(1e-6, 0.0, sensitivity, 3e-6)
@@ -92,6 +75,15 @@ def test_garbled_waves_fail(tmp_path):
     path.write_text("0 0.45 0 x\n")
     with pytest.raises(ValueError):
         trim_bench.read_waves(path)
+    with pytest.raises(ValueError):
+        trim_bench.read_waves(tmp_path / "absent.txt")
+    time = np.arange(20) * 1e-9
+    np.savetxt(path, np.column_stack([time, time, time, time]))
+    with pytest.raises(ValueError):
+        trim_bench.read_waves(path, 3)
+    np.savetxt(path, np.column_stack([time[::-1], time, time, time]))
+    with pytest.raises(ValueError):
+        trim_bench.read_waves(path)
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
@@ -107,3 +99,98 @@ def test_code_sequence_sources_switch_each_bit():
     assert lines[0].endswith(f"pwl(0 0.0 5.000000e-07 0.0 5.020000e-07 {VDD} 1.200000e-06 {VDD} 1.202000e-06 0.0)")
     assert lines[1].endswith(f"pwl(0 {VDD} 5.000000e-07 {VDD} 5.020000e-07 0.0 1.200000e-06 0.0 1.202000e-06 {VDD})")
     assert lines[3].endswith("pwl(0 0.0 5.000000e-07 0.0 5.020000e-07 0.0 1.200000e-06 0.0 1.202000e-06 0.0)")
+
+
+def quiet_waves(level=BASELINE, hit_at=None, reset_at=None, stop=8e-6):
+    # uneven steps, as ngspice writes them: fine before 7.4 us, coarse after
+    time = np.concatenate([np.arange(0.0, 7.4e-6, 1e-9), np.arange(7.4e-6, stop, 20e-9)])
+    shout = np.full_like(time, level)
+    shout[time >= 7.4e-6] += 2e-3
+    hit = np.zeros_like(time)
+    reset = np.zeros_like(time)
+    if hit_at is not None:
+        hit[(time >= hit_at) & (time < hit_at + 60e-9)] = VDD
+    if reset_at is not None:
+        reset[(time >= reset_at) & (time < reset_at + 250e-9)] = VDD
+    return time, shout, hit, reset
+
+
+def test_baseline_is_the_time_average_of_the_window():
+    time, shout, hit, reset = quiet_waves()
+    baseline = trim_bench.quiet_baseline(time, shout, hit, reset, 6.4e-6, 7.2e-6, 7.6e-6, VDD)
+    assert baseline == pytest.approx(BASELINE + 1e-3, abs=2e-5)
+    assert np.mean(shout[(time >= 7.2e-6) & (time <= 7.6e-6)]) < BASELINE + 0.2e-3
+
+
+@pytest.mark.parametrize("hit_at, reset_at", [(7.3e-6, None), (6.5e-6, None), (None, 7.1e-6),
+                                              (None, 6.9e-6), (7.0e-6, 7.2e-6)])
+def test_hit_or_reset_after_done_fails_the_baseline(hit_at, reset_at):
+    time, shout, hit, reset = quiet_waves(hit_at=hit_at, reset_at=reset_at)
+    with pytest.raises(ValueError):
+        trim_bench.quiet_baseline(time, shout, hit, reset, 6.4e-6, 7.2e-6, 7.6e-6, VDD)
+
+
+def test_hit_before_done_leaves_the_baseline():
+    time, shout, hit, reset = quiet_waves(hit_at=6.0e-6)
+    baseline = trim_bench.quiet_baseline(time, shout, hit, reset, 6.4e-6, 7.2e-6, 7.6e-6, VDD)
+    assert baseline == pytest.approx(BASELINE + 1e-3, abs=2e-5)
+
+
+def test_waves_short_of_the_window_fail():
+    time, shout, hit, reset = quiet_waves(stop=7.5e-6)
+    with pytest.raises(ValueError):
+        trim_bench.quiet_baseline(time, shout, hit, reset, 6.4e-6, 7.2e-6, 7.6e-6, VDD)
+
+
+class FakeSearch(trim_bench.Sample):
+    """A sample whose search deck is answered by made-up waves instead of ngspice."""
+
+    def __init__(self, folder, waves, t_done=trim_bench.DONE_TIME):
+        self.root = folder
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.vdd = VDD
+        self.seed = 1
+        self.waves = waves
+        self.t_done = t_done
+
+    def logic_subcircuit(self):
+        return ""
+
+    def noise(self, gain):
+        return "0"
+
+    def run(self, name, text):
+        time, shout, hit, reset = self.waves
+        np.savetxt(self.folder / "search.txt", np.column_stack([time, shout, time, hit, time, reset]))
+        return {"t_done": self.t_done, "trim_code": 17.0}
+
+
+def search_waves(trip_mv=3.0, **disturbance):
+    time, shout, hit, reset = quiet_waves(stop=9.6e-6, **disturbance)
+    shout[:] = BASELINE
+    start = trim_bench.SEARCH_RAMP_START
+    ramping = time > start
+    shout[ramping] -= 5e-3 * (time[ramping] - start) / 1e-6
+    hit[ramping & (BASELINE - shout >= trip_mv * 1e-3)] = VDD
+    return time, shout, hit, reset
+
+
+def test_search_reads_the_trip_from_a_quiet_baseline(tmp_path):
+    code, trimmed = FakeSearch(tmp_path, search_waves()).search({"sens_mv_per_fc": 3.0})
+    assert code == 17
+    assert trimmed == pytest.approx(1.0, abs=0.04)
+
+
+def test_search_with_a_reset_before_the_ramp_fails(tmp_path):
+    sample = FakeSearch(tmp_path, search_waves(hit_at=6.8e-6, reset_at=7.0e-6))
+    with pytest.raises(ValueError, match="baseline window"):
+        sample.search({"sens_mv_per_fc": 3.0})
+
+
+@pytest.mark.parametrize("t_done", [5.654e-6, 6.454e-6])
+def test_search_with_a_wrong_number_of_clocks_fails(tmp_path, t_done):
+    sample = FakeSearch(tmp_path, search_waves(), t_done=t_done)
+    with pytest.raises(RuntimeError, match="done at"):
+        sample.search({"sens_mv_per_fc": 3.0})
