@@ -41,6 +41,13 @@ xpclamp in in out vdd sg13_lv_pmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u
 * reset switch
 xnsw in rst out vss sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; about 50 kohm at the slow corner
 xpsw in rstb out vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 50 kohm at the fast corner
-xndum in rstb in vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; half-size dummies take back each half's channel charge on the input side
-xpdum in rst in vdd sg13_lv_pmos w=0.25u l=1.5u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* dummies on both sides
+* the output side needs its own pair, because at the fast corner the pmos half's charge there
+* kicks csaout by several mV for a few ns when the switch opens, and the shaper passes that
+* edge on as a pedestal of about 0.2 fC
+xndum in rstb in vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; half the nmos half, for the input side's share
+xpdum in rst in vdd sg13_lv_pmos w=0.25u l=1.5u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half the pmos half
+xndumout out rstb out vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; the same pair for the output side's share
+xpdumout out rst out vdd sg13_lv_pmos w=0.25u l=1.5u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 .ends
