@@ -1,79 +1,80 @@
-threshold lsb and discriminator hysteresis
+threshold lsb and discriminator hysteresis in the channel
+.param cdet=20p
+
+
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
+vref vref_src 0 0.6
+rvref vref_src vref 100
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* threshold code 1, and 31 for the lsb
+vcode code_src 0 0
+rcode code_src code 1k
+
+* a 40 na triangle drawn from qin
+* the csa's dc feedback carries up to about 16 na, and above that shout sits about 0.4 mv per na
+* below its baseline, so shout crosses vthr both ways at about 4 mv/us
+cdet qin 0 {cdet}
+iin qin 0 pwl(0 0 0.5u 0 4.5u 40n 8.5u 0)
+
+xdut vdd 0 qin vref high code code code code low low low low high low shout hit channel
+.include ../spice/channel.sp
+.include ../spice/shaper.sp
 .include ../spice/threshold.sp
+cshout shout 0 1p
+chit hit 0 20f
 
-vsup vdd 0 {vdd}
-vrefsrc vref0 0 0.6
-rref vref0 vref 100
-
-* ptat references as the bias block delivers them
-bthr vdd ib_thr i=1u*(temper+273.15)/300.15
-btrim vdd ib_trim i=1u*(temper+273.15)/300.15
-bdisc vdd ib_disc i=5u*(temper+273.15)/300.15
-
-* codes: threshold n, trim 16
-.param n0=0 n1=0 n2=0 n3=0 n4=0
-vc0 c0s 0 {vdd*n0}
-vc1 c1s 0 {vdd*n1}
-vc2 c2s 0 {vdd*n2}
-vc3 c3s 0 {vdd*n3}
-vc4 c4s 0 {vdd*n4}
-rc0 c0s c0 1k
-rc1 c1s c1 1k
-rc2 c2s c2 1k
-rc3 c3s c3 1k
-rc4 c4s c4 1k
-vtlow tlow 0 0
-vthigh thigh 0 {vdd}
-
-xref vdd 0 vref vsref refdiv
-xth vdd 0 vthr vsref c0 c1 c2 c3 c4 tlow tlow tlow tlow thigh ib_thr ib_trim threshold
-cota vsref 0 100f
-
-* shaper output stand-in: 2.5 mv/us triangle around vthr
-.param vc=0.45
-vshout shout0 0 pwl(0 {vc+0.010} 1u {vc+0.010} 9u {vc-0.010} 17u {vc+0.010})
-rshout shout0 shout 1k
-xdisc vdd 0 vthr shout hit ib_disc disc
-chit hit 0 25f
-
+.csparam supply={vdd}
 .control
-save v(vthr) v(shout) v(hit) v(vsref) i(vsup) i(vrefsrc)
-op
-let tmp = v(vthr)
-set vthr0 = $&tmp
-alterparam n0=1
-alterparam n1=1
-alterparam n2=1
-alterparam n3=1
-alterparam n4=1
-reset
-op
-let tmp = v(vthr)
-set vthr31 = $&tmp
-alterparam n0=0
-alterparam n1=0
-alterparam n2=0
-alterparam n3=0
-alterparam n4=0
-alterparam vc=$vthr0
-reset
-tran 5n 17u
-let lsb_mv = ($vthr0 - $vthr31)/31*1000
-let dsv = v(shout) - v(vthr)
-meas tran trip_fall find dsv when v(hit)={vdd/2} rise=1
-meas tran trip_rise find dsv when v(hit)={vdd/2} fall=1
-meas tran ivdd avg i(vsup) from=0.5u to=1u
-meas tran ivref avg i(vrefsrc) from=0.5u to=1u
+save shout hit xdut.vthr
+
+* coarser steps move the fast corner's trip by up to 0.15 mv
+tran 0.5n 8.5u
+
+let dsv = v(shout) - v(xdut.vthr)
+let hit_level = v(hit)/supply
+meas tran vthr1 avg v(xdut.vthr) from=0.3u to=0.5u
+meas tran t_fire when hit_level=0.5 rise=1 td=0.5u
+meas tran t_clear when hit_level=0.5 fall=last
+
+* trip points
+* switching kicks shout by about 0.5 mv, so shout - vthr is read on its slope 150 ns and 50 ns
+* before each edge and carried forward to the edge
+let t_fire_a = t_fire - 150n
+let t_fire_b = t_fire - 50n
+let t_clear_a = t_clear - 150n
+let t_clear_b = t_clear - 50n
+meas tran fire_a find dsv at=$&t_fire_a
+meas tran fire_b find dsv at=$&t_fire_b
+meas tran clear_a find dsv at=$&t_clear_a
+meas tran clear_b find dsv at=$&t_clear_b
+let trip_fall = fire_b + (fire_b - fire_a)/2
+let trip_rise = clear_b + (clear_b - clear_a)/2
 let hyst_mv = (trip_rise - trip_fall)*1000
-let ratio = hyst_mv/lsb_mv
 let offset_mv = (trip_rise + trip_fall)/2*1000
-let idd_ua = -ivdd*1e6
-let iref_ua = -ivref*1e6
-echo "lsb_mv = $&lsb_mv"
+
+* hit rises more than once when the kick outruns the hysteresis
+let high = hit_level gt 0.5
+let last = length(high) - 1
+let before = last - 1
+let later = high[1,$&last]
+let earlier = high[0,$&before]
+let hit_rises = mean(later gt earlier)*last
+
+set threshold1 = $&vthr1
+set hysteresis = $&hyst_mv
 echo "hyst_mv = $&hyst_mv"
-echo "ratio = $&ratio"
 echo "offset_mv = $&offset_mv"
-echo "idd_ua = $&idd_ua"
-echo "iref_ua = $&iref_ua"
+echo "hit_rises = $&hit_rises"
+
+* the dac cascodes settle for microseconds after a code step, so code 31 is an operating point
+alter vcode dc=$&supply
+op
+let lsb_mv = ($threshold1 - v(xdut.vthr))/30*1000
+let ratio = $hysteresis/lsb_mv
+echo "lsb_mv = $&lsb_mv"
+echo "ratio = $&ratio"
 .endc
 .end

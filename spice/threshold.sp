@@ -5,8 +5,8 @@ xthr vdd vss vthr vsref ib_thr thr0 thr1 thr2 thr3 thr4 idac5
 xtrim vdd vss tap vsref ib_trim trim0 trim1 trim2 trim3 trim4 idac5
 
 * rthr
-* five equal units, the trim dac feeding the tap below the first; with 76 na dac units at tt
-* (ib 1.22 ua over 16) the threshold lsb is 2.9 mv (1 fc) across the whole string and the trim
+* five equal units, the trim dac feeding the tap below the first; with 78 na dac units at tt
+* (ib 1.25 ua over 16) the threshold lsb is 2.95 mv (1 fc) across the whole string and the trim
 * lsb 0.59 mv (0.2 fc), so 16 trim lsb either side cover 3.2 fc, about 4.5 sigma of the
 * untrimmed spread
 xra vsref tap vss rppd w=0.5e-6 l=14.89e-6 ; 7.7 kohm unit
