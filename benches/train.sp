@@ -11,9 +11,9 @@ vref vref_src 0 0.6
 rvref vref_src vref 100
 vclk clk_src 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 rclk clk_src clk 100
-vrstn rstn_src 0 pwl(0 0 300n 0 302n {vdd})
+vrstn rstn_src 0 pwl(0 0 200n 0 202n {vdd})
 rrstn rstn_src rstn 100
-vstart start_src 0 pwl(0 0 1u 0 1.002u {vdd} 1.4u {vdd} 1.402u 0)
+vstart start_src 0 pwl(0 0 300n 0 302n {vdd} 700n {vdd} 702n 0)
 rstart start_src start 100
 vcode1 code_one 0 {vdd}
 

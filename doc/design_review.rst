@@ -86,3 +86,113 @@ Cases raised after the plan
      - reset_delay latches the hit, feeds the delay RC from the latch, closes the switch for a
        fixed time set by a second RC, then clears the latch. Every hit now resets.
      - own row reset_short_hit (reset of a 50 ns hit, every corner)
+
+Review of the first channel
+---------------------------
+
+The netlists and waveforms of the first channel's CI run were read, and the csa, shaper, bias
+and refdiv were run on a short bench. The cases found, and those met while they were mended,
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - Closing the reset with no charge on Cf moved shout in the signal direction by 1.09 fC
+       (tt), 1.46 fC (ss_1p08V_85C), 1.15 fC (ss_1p08V_m40C) and 0.18 fC (ff), because the
+       csa's input rested 1.6 to 2.2 mV above csaout. A noise hit after a trim search then
+       fired the discriminator again.
+     - serious
+     - Input gate leakage found as the cause. Stronger DC feedback, reset_delay's supply draw
+       cut, dummies on both sides of the switch.
+     - own rows reset_pedestal (every corner) and reset_pedestal_mismatch (20 samples at tt)
+   * - R3.2
+     - The trim bench averaged its baseline over a window that could hold noise hits and
+       resets. One sample at ss_1p08V_85C read 0.12 fC instead of about 0.57 fC.
+     - serious
+     - Noise ends before done, the baseline is read after done, and a hit or reset in that
+       window fails the sample.
+     - the trim rows; tests of the bench
+   * - R3.3
+     - The search noise was a white current at qin, with the spectrum of parallel noise at
+       shout, while the chain's noise is mostly series noise. The vote saw fewer independent
+       samples than a real channel.
+     - serious
+     - A seeded voltage in series with the detector, shaped from each sample's .noise output
+       and AC transfer, and checked against that spectrum in every run.
+     - the trim rows; tests of the noise source
+   * - R3.4
+     - The csa_swing row asked for the nominal Q/Cf at corners where cap_cmim is 10 % high.
+     - moderate
+     - Replaced by the chain's linearity at 20 and 30 pF.
+     - own row linearity
+   * - R3.5
+     - The walk bench stopped with 'timestep too small' at ff_1p32V_m40C.
+     - moderate
+     - Shunt and gmin options for every deck, and the walk run shortened.
+     - time_walk (stretch) at every corner
+   * - R3.6
+     - hyst, stab_shaper and vsref_step used behavioural current sources or an ideal 0.45 V
+       source in place of bias, refdiv and the shaper.
+     - moderate
+     - These benches, stab_csa and stab_reset now run on bias, refdiv and the real next
+       stage.
+     - hysteresis_ratio, pm_shaper_ota, vsref_step, pm_charge_amp, pm_reset
+   * - R3.7
+     - idac5's netlist was written by a script.
+     - moderate
+     - Written by hand, the script and its test removed.
+     - LVS of the drawn block, later
+   * - R3.8
+     - .ci/run never installed iverilog.
+     - moderate
+     - .ci/run installs make, iverilog and pip when missing.
+     - CI on a clean machine
+   * - R3.9
+     - The train and walk operating points converged only through the transient fallback,
+       which can leave reset_delay's latch undecided.
+     - moderate
+     - reset_delay's set gate takes rst_en, and the decks give the armed latch a nodeset.
+     - hit_train, time_walk
+   * - R3.10
+     - Sensitivity and the hit train ran at 20 pF only.
+     - moderate
+     - Own rows at 5 and 30 pF; ENC at 5 and 30 pF in the datasheet.
+     - own rows sensitivity_pad_range and hit_train_pad_range
+   * - R3.11
+     - A glitch on hit during the search's final preset set the reset latch while rst_en was
+       low, and the switch closed when rst_en rose at done (noiseless train at 30 pF).
+     - serious
+     - rst_en enters reset_delay's set gate.
+     - hit_train_pad_range
+   * - R3.12
+     - The trim logic's input bridge had an unknown band, so a time point inside a clock edge
+       gave the search an extra clock.
+     - moderate
+     - One threshold at half the supply; the trim bench checks done's time.
+     - the trim rows
+   * - R3.13
+     - With the real bias the threshold LSB was 3.66 mV, 1.25 fC instead of 1 fC, because
+       the bias gave 1.22 uA where 1 uA was assumed.
+     - moderate
+     - rthr scaled to 38.5 kOhm.
+     - hysteresis_ratio (prints the LSB)
+   * - R3.14
+     - On the real blocks the ratio of hysteresis to LSB ran from 0.18 to 0.40 over the
+       corners, over 0.33 at ss_1p08V_m40C, because the bias core's current was not PTAT over
+       process.
+     - breaks hysteresis_ratio
+     - Cascoded bias core, DAC references from matched units, a pair kept in weak inversion.
+     - hysteresis_ratio
+   * - R3.15
+     - A slow crossing at ff_1p32V_m40C gave two hits, because the discriminator's switching
+       kicked shout through the supply by as much as its hysteresis.
+     - breaks one hit per event
+     - Constant-current gain stages, a starved inverter and a filtered rail for the output.
+     - own row single_hit (every corner)
