@@ -13,7 +13,8 @@ Detector, GEMINI part, section "Reset Trigger"). A binary search in logic sets a
 channel.
 
 Every figure below is from ngspice on the schematic with estimated wire loads. None is from an
-extracted layout, because no block is drawn yet.
+extracted layout, because no block is drawn yet, and none is from a model. Figures come from
+the run of `.ci/run` that the README names, unless their table names another run.
 
 Pins
 ----
@@ -30,22 +31,22 @@ Pins
        analog supply is required.
    * - qin
      - input
-     - Detector pad. Negative charge moves csaout up by about 1.8 mV/fC.
+     - Detector pad, 5 to 30 pF. Negative charge moves csaout up by about 1.8 mV/fC.
    * - vref
      - input
      - 0.6 V reference. The channel draws 14 uA from it.
    * - thr0 to thr4
      - input
-     - Global threshold code N, thr4 is the MSB, 1 fC per code at 3 mV/fC and 27 C.
+     - Global threshold code N, thr4 is the MSB, about 1 fC per code at 27 C.
    * - trim0 to trim4
      - input
-     - Trim code T of the channel, trim4 is the MSB, centred at 16, about 0.33 fC per code.
+     - Trim code T of the channel, trim4 is the MSB, centred at 16, about 0.2 fC per code.
    * - rst_en
      - input
-     - Enables the reset switch. It must be low while the trim search runs.
+     - Enables the reset. It must be low while the trim search runs.
    * - shout
      - output
-     - Shaped monitor. It rests at vsref (about 0.45 V) and falls by about 3 mV/fC. Load up
+     - Shaped monitor. It rests at vsref (about 0.45 V) and falls by about 2.9 mV/fC. Load up
        to 1 pF.
    * - hit
      - output
@@ -57,8 +58,12 @@ Operation
 The csa has one PMOS input device with its source at vdd, an NMOS folded cascode and a PMOS
 load, with a 0.5 pF cap_cmim as Cf. Its input and output rest at vdd minus the input device's
 Vsg, from about 0.60 V at ss_1p08V_m40C to 0.94 V at ff_1p32V_m40C. A long-channel PMOS across
-Cf holds the DC point. Its gate follows the output through a diode at 50 nA, so it carries about
-1 nA for the signal polarity and restores the other polarity quickly.
+Cf holds the DC point. Its gate follows the output through a diode, so it carries at most about
+13 nA for the signal polarity and is about 2 MOhm at rest, a decay time near 1 us. The input
+device's thin gate leaks 20 to 95 pA into the input node, and the feedback device carries that
+current with 0.02 to 0.18 mV across Cf. The decay is kept that short because the reset switch
+shorts this voltage at every reset, and the charge it takes off Cf is the leakage times the
+decay time.
 
 The shaper is an inverting CR-RC on a two-stage Miller OTA with the shaper reference vsref on
 its positive input. vsref is a resistive divider of vref with a 9.6 pF filter. The shaper is
@@ -69,23 +74,58 @@ The threshold is
    vthr = vsref - rthr (N Ithr + (T - 16) Itrim)
 
 Every DAC unit is steered either into rthr or straight back to vsref, so the current drawn from
-vsref never depends on the codes. Both unit currents are mirrored from the PTAT bias and rthr is
-rppd like the bias resistor, so a code's voltage is flat over process and scales with absolute
-temperature. The trim DAC feeds a tap one third of the way down rthr, and sixteen trim units
-are sourced back into that tap, so trim code 16 leaves the threshold at N codes.
+vsref never depends on the codes. rthr is a string of five equal rppd units, 38.5 kOhm in all.
+The threshold DAC feeds the bottom of the string and the trim DAC the tap below its first
+unit, so the trim LSB is a fifth of the threshold LSB. Sixteen trim units are sourced back into
+that tap, so trim code 16 leaves the threshold at N codes. Both unit currents are mirrored from
+the bias block's core through stacks of units matched to the core, and the core's two NMOS
+drains are held at the same voltage by cascodes. A code's voltage is therefore a ratio of rppd
+resistors times a PTAT voltage, flat over process and proportional to absolute temperature.
 
-The discriminator is a PMOS pair in weak inversion. A tail unit twenty times as long as the
-others steers 1/320 of the tail current to the side that has won, which gives about 0.8 mV of
-hysteresis at 27 C. The hysteresis scales with absolute temperature like the threshold LSB, so
-their ratio stays between 0.23 and 0.29 at the four corners.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_85C
+     - ss_1p08V_m40C
+     - ff_1p32V_m40C
+   * - Threshold LSB (mV)
+     - 2.95
+     - 3.44
+     - 2.21
+     - 2.35
+   * - Threshold LSB at 27 C, scaled by absolute temperature (mV)
+     - 2.95
+     - 2.84
+     - 2.86
+     - 3.03
+   * - Trim range either side of code 16 (fC)
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+
+The discriminator's input pair is 80 by 0.5 um PMOS at 5 uA, deep in weak inversion. A stack of
+37 tail units steers 1/296 of the tail current to the side that has won, through minimum
+switches under cascodes, so the hysteresis is a fixed fraction of the pair's Id/gm and scales
+with absolute temperature like the threshold LSB. Two further differential stages keep the
+supply current the same whichever way the decision goes, a starved inverter follows them, and
+the output inverters run from a local rail behind 20 kOhm and 1 pF. Without these, the edges of
+the decision reached shout through the supply resistance and the csa's gain from vdd and gave
+a second hit on a slow crossing.
 
 Event-triggered reset
 ---------------------
 
-The rising edge of hit sets a latch. The latch charges the delay RC, and a Schmitt trigger on
-the RC closes the transmission gate across Cf when rst_en is high. A second RC sets how long the
-switch stays closed and then clears the latch. The latch is armed again only after hit has been
-low, so a short hit resets as well as a long one and a hit held high resets once.
+The rising edge of hit sets a latch when the reset is armed and rst_en is high. The latch
+charges the delay RC, and a Schmitt trigger on the RC closes the transmission gate across Cf. A
+second RC sets how long the switch stays closed and then clears the latch. The latch is armed
+again only after hit has been low, so a short hit resets as well as a long one and a hit held
+high resets once. No cycle starts while rst_en is low, so a hit during the trim search cannot
+close the switch when rst_en rises. The block draws no static current. Its Schmitt stages are
+long-channel, its timing capacitors 0.5 pF, and it runs from a local rail behind 20 kOhm and
+2 pF, so its current does not disturb the csa through the shared supply.
 
 .. list-table::
    :header-rows: 1
@@ -93,25 +133,36 @@ low, so a short hit resets as well as a long one and a hit held high resets once
    * - Corner
      - Delay from hit (ns)
      - Switch closed (ns)
+     - Pedestal (fC)
+     - Released charge (fC)
    * - tt_1p20V_27C
-     - 181
-     - 254
-   * - ss_1p08V_85C
-     - 234
-     - 325
-   * - ss_1p08V_m40C
-     - 260
-     - 362
-   * - ff_1p32V_m40C
-     - 141
      - 199
+     - 277
+     - 0.082
+     - +0.15
+   * - ss_1p08V_85C
+     - 252
+     - 359
+     - 0.082
+     - +0.11
+   * - ss_1p08V_m40C
+     - 240
+     - 332
+     - 0.053
+     - +0.09
+   * - ff_1p32V_m40C
+     - 155
+     - 212
+     - 0.064
+     - +0.15
 
 The switch is about 40 kOhm at typical, so Cf discharges with a time constant near 20 ns. The
 closed time is long compared with that, because the switch must open only after the shaper's
-input current has decayed. Opening earlier leaves charge on Cf that the next reset returns in
-the signal direction. Half-size NMOS and PMOS dummies on the input take back the switch's
-channel charge. The charge released on opening is +0.04 to +0.08 fC at the four corners,
-of the non-signal polarity.
+input current has decayed. Half-size NMOS and PMOS dummies on both sides of the switch take back
+its channel charge. The pedestal is shout's excursion in the signal direction when the switch
+closes and opens with no charge on Cf, referred to the input. Over 20 mismatch samples at
+tt_1p20V_27C it lies between 0.06 and 0.12 fC. The released charge is of the non-signal
+polarity at every corner.
 
 Trim search
 -----------
@@ -140,13 +191,55 @@ threshold code 31, which keeps the channel quiet until the first clock.
      - about 61 (6.1 us)
 
 The trim bench checks the search on fixed-seed mismatch samples. For each sample it finds the
-gain for 10 fC and the noise at shout by .noise at 27 C, runs the search at 27 C with a seeded
-input noise current scaled so that shout carries that noise, and then finds the trimmed
-threshold at code 1 with a slow current ramp drawn out of qin. The threshold is shout's
+gain for 10 fC, the noise spectrum at shout by .noise and the transfer from a source in series
+with the detector to shout by an AC run, all at 27 C. It then runs the search at 27 C with a
+seeded noise voltage in series with the detector. The voltage is synthesised so that its
+spectrum at shout follows the sample's own .noise spectrum from 80 kHz to 35 MHz and its rms
+equals the .noise rms, and every run checks this in twelve bands from 100 kHz to 30 MHz. The
+noise fades out after the search's last sample of hit, before done. The baseline is then read
+on a quiet channel, and a hit or a reset between done and the ramp fails the sample. The
+trimmed threshold at code 1 is found with a slow current ramp drawn out of qin, as shout's
 distance below its baseline when hit rises, divided by the sample's gain. Where the sample's
 temperature is not 27 C, the trimmed threshold is found again at that temperature with the
 code of the search. The untrimmed threshold is found at code 6 with trim 16, less five code
 steps of the same sample, because some untrimmed channels fire at code 1 with no charge.
+
+Trimmed spread
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (fC)
+     - tt_1p20V_27C
+     - ss_1p08V_85C at 27 C
+     - ff_1p32V_m40C at 27 C
+   * - Trimmed threshold, lowest to highest
+     - TT_RANGE
+     - SS_RANGE
+     - FF_RANGE
+   * - Trimmed threshold, mean
+     - TT_MEAN
+     - SS_MEAN
+     - FF_MEAN
+   * - Trimmed spread about the mean (limit 0.5)
+     - TT_SPREAD
+     - SS_SPREAD
+     - FF_SPREAD
+   * - Trimmed sigma
+     - TT_SIGMA
+     - SS_SIGMA
+     - FF_SIGMA
+   * - Untrimmed sigma
+     - TTU_SIGMA
+     - SSU_SIGMA
+     - FFU_SIGMA
+   * - Untrimmed spread about the mean
+     - TTU_SPREAD
+     - SSU_SPREAD
+     - FFU_SPREAD
+
+BUDGET_TEXT
 
 Performance
 -----------
@@ -155,37 +248,73 @@ Performance
    :header-rows: 1
 
    * - Figure
-     - Typical
-     - Range over the four corners
-   * - Sensitivity at 20 pF
-     - 2.96 mV/fC
-     - 2.77 to 3.10 mV/fC
-   * - ENC at 20 pF (estimate from .noise)
-     - 1356 e
-     - 1119 to 1434 e
-   * - Power at rest
-     - 0.81 mW
-     - 0.47 to 0.89 mW
-   * - Phase margin of the csa, 5 pF and 30 pF
-     - 72.6 and 112.9 deg
-     - at least 72.4 deg
-   * - Phase margin of the shaper's OTA
-     - 93 deg
-     - at least 91 deg
-   * - Time walk from 5 to 80 fC at code 1
-     - 28 ns
-     - 23 to 34 ns
+     - tt_1p20V_27C
+     - ss_1p08V_85C
+     - ss_1p08V_m40C
+     - ff_1p32V_m40C
+   * - Sensitivity at 20 pF (mV/fC)
+     - 2.91
+     - 2.74
+     - 2.85
+     - 3.02
+   * - Sensitivity at 5 and 30 pF (mV/fC)
+     - 3.27, 2.71
+     - 3.08, 2.55
+     - 3.16, 2.67
+     - 3.37, 2.82
+   * - ENC at 20 pF, estimate from .noise (e)
+     - 1385
+     - 1450
+     - 1118
+     - 1307
+   * - Linearity, 100 fC against ten times 10 fC, at 20 and 30 pF (%)
+     - 1.15, 1.07
+     - 0.65, 0.73
+     - 0.53, 0.46
+     - 2.56, 2.21
+   * - Phase margin of the csa at 5 and 30 pF (deg)
+     - 73.1, 112.8
+     - 72.8, 112.1
+     - 72.4, 108.5
+     - 74.5, 115.3
+   * - Phase margin of the csa with the switch closed, 5 and 30 pF (deg)
+     - 71.6, 97.9
+     - 71.7, 100.9
+     - 71.5, 100.6
+     - 72.5, 95.7
+   * - Phase margin of the shaper's OTA (deg)
+     - 88.4
+     - 89.7
+     - 91.4
+     - 86.9
+   * - Hysteresis over threshold LSB
+     - 0.21
+     - 0.22
+     - 0.28
+     - 0.21
+   * - Time walk from 5 to 80 fC at code 1 (ns)
+     - WALK_TT
+     - WALK_SS85
+     - WALK_SSM40
+     - WALK_FF
+   * - Power at rest (mW)
+     - 0.83
+     -
+     -
+     -
 
-The figures come from the sign-off benches, in the CI run that the README's table of results
-names, except power at the corners other than typical and the time walk, which come from the
-same benches run one at a time with `signoff sim`. ENC is an estimate from .noise on the whole chain
-with the reset switch open, divided by the gain found for a 10 fC pulse. ngspice has no
-periodic noise analysis, so the noise of the clocked parts is not included.
+ENC is an estimate from .noise on the whole chain with the reset switch open, divided by the
+gain found for a 10 fC pulse. ngspice has no periodic noise analysis, so the noise of the
+clocked parts is not included. The same estimate at 5 pF is 578 to 748 e and at 30 pF 1536 to
+1993 e over the four corners (`signoff sim signoff/mamro.toml noise --at cdet=5e-12,3e-11`,
+run on the schematic of commit 7d04045, before the discriminator and bias revisions, which do
+not enter the noise path).
 
 Limitations
 -----------
 
-The csa keeps 91 % of the charge at typical, so 100 fC moves csaout by 0.182 V instead of
-0.2 V, and less at the slow corners. The time walk from 5 to 80 fC is 23 to 34 ns against a
-20 ns goal. After the supply ramps up, the csa's DC point needs several tens of microseconds to
-settle at ss_1p08V_m40C, because its feedback device carries about 1 nA.
+The time walk from 5 to 80 fC is above the 20 ns goal at every corner. After the supply ramps
+up, the csa's DC point needs tens of microseconds to settle, because the input gate's leakage
+holds the input low until the feedback device recovers it. At the crossing of the fast process
+with 1.08 V and 85 C the reset pedestal is 0.28 fC, above the 0.2 fC of the sign-off corners,
+because the input gate leaks most there (doc/crossings.rst).

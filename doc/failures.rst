@@ -202,12 +202,31 @@ Operating point at threshold code 0
 Bench mechanics
 ---------------
 
-Timestep too small where the reset switch opens
+Timestep too small at switching edges
    The train at 20 and 30 pF and the walk bench at ff_1p32V_m40C stopped with 'timestep too
-   small' within a few ns of the switch opening. Any small change of the options let the same
-   deck through. Every deck now runs with a 1 TOhm shunt on every node and ten times the default
-   gmin, which together put less than 10 pA on the csa input. The same options ran 41 pedestal
-   samples at tt without a stop.
+   small' within a few ns of the switch opening, and later single mismatch samples of the
+   pedestal bench and the start-up bench stopped the same way ('trouble with node vdd', 'vref'
+   or 'xbias.nb'). Any small change of the options let the same deck through, so the options
+   were judged on whole runs of every deck at the four corners. With ten times the default gmin
+   alone, five of about 150 runs stopped. With a 1 TOhm shunt on every node as well, none of
+   about 150 deck runs and 60 trim samples stopped, and that is what every deck uses. Together
+   they put less than 10 pA on the csa input. The same options still stop the start-up bench at
+   two crossings (doc/crossings.rst).
+
+Operating point in the csa's power-up state
+   One trim sample at tt failed because its operating point fell back to the transient
+   operating point, which left the csa in its power-up state (in at 0.56 V, out at vdd) with no
+   time to recover. The channel itself recovers in tens of microseconds. Starting the solver
+   with gmin stepping (option noopiter) finds the right state. With the trim logic's outputs at
+   0 in the operating point (threshold and trim code 0, hit high), that option made the train
+   at ss_1p08V_m40C fail instead, which the next entry mends.
+
+Logic outputs at 0 in the operating point
+   ngspice starts the co-simulated logic's outputs at 0, not at their reset values, so every
+   operating point of the train, walk and trim decks had threshold code 0 and trim 0, hit
+   high, and needed the transient fallback at some corners. The bridge subcircuit now forces
+   the reset state (threshold 31, trim 16) while rstn is low, as the logic's asynchronous
+   reset does, and these operating points solve by gmin stepping at every corner.
 
 Extra clock edges from the logic's input bridge
    The bridge in front of the trim logic read inputs between 0.4 and 0.6 of vdd as unknown, and

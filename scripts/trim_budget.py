@@ -20,6 +20,9 @@ from benches import trim_bench
 SWEEP_START = 1e-6
 SWEEP_HOLD = 150e-9
 SWEEP_WINDOW = 50e-9
+# the threshold dac settles for about a microsecond after a code step
+STEP_HOLD = 1.5e-6
+STEP_WINDOW = 300e-9
 # the reference trip for the discriminator offset starts this far below the baseline
 OFFSET_MARGIN = 2e-3
 
@@ -79,19 +82,24 @@ class Budget:
             "SIGNOFF_TEMP": str(trim_bench.SEARCH_TEMP), "SIGNOFF_SEED": str(seed)})
 
     def sweep(self, sample):
-        """vthr at rest for every trim code at threshold code 0, and shout before the sweep."""
+        """vthr at rest for every trim code at threshold code 0, shout before the sweep, and
+        the step of vthr from threshold code 0 to 1 at the last trim code."""
         starts = SWEEP_START + SWEEP_HOLD * np.arange(32)
         steps = [(0.0, 0)] + [(start, code) for code, start in enumerate(starts) if code > 0]
-        stop = starts[-1] + SWEEP_HOLD
+        end_of_sweep = starts[-1] + SWEEP_HOLD
+        code_one = end_of_sweep + STEP_HOLD
+        stop = code_one + STEP_HOLD
         sample.run("sweep", sample.deck(
-            "vthr over every trim code at threshold code 0", trim_bench.SEARCH_TEMP,
-            trim_bench.code_sources("thr", 0, self.vdd) + "\n"
+            "vthr over every trim code at threshold code 0, then code 1", trim_bench.SEARCH_TEMP,
+            trim_bench.code_sequence_sources("thr", ((0.0, 0), (code_one, 1)), self.vdd) + "\n"
             + trim_bench.code_sequence_sources("trim", steps, self.vdd) + "\nvrst rst_en 0 0\n",
             f"save xdut.vthr shout\ntran 5n {stop:.6e}\nwrdata sweep.txt v(xdut.vthr) v(shout)\n"))
         time, vthr, shout = trim_bench.read_waves(sample.folder / "sweep.txt", 2)
         levels = window_levels(time, vthr, starts, SWEEP_HOLD, SWEEP_WINDOW)
         rest = window_levels(time, shout, [0.0], SWEEP_START, SWEEP_START / 2)[0]
-        return levels, rest
+        code_zero_level, code_one_level = window_levels(
+            time, vthr, [end_of_sweep, code_one], STEP_HOLD, STEP_WINDOW)
+        return levels, rest, code_zero_level - code_one_level
 
     def offset(self, sample, vthr, rest, sensitivity_mv_per_fc):
         """Baseline of shout and the discriminator's trip less vthr, by a slow ramp."""
@@ -107,9 +115,10 @@ class Budget:
         reference = self.sample("reference", seeds[0])
         gain = reference.gain("gain", trim_bench.SEARCH_TEMP, 16, noise=True)
         sensitivity = gain["sens_mv_per_fc"]
-        vthr, rest = self.sweep(reference)
+        vthr, rest, code_step = self.sweep(reference)
         baseline, offset = self.offset(reference, vthr, rest, sensitivity)
         trips = static_trips(vthr, baseline, offset, sensitivity)
+        self.code_step_fc = code_step * 1e3 / sensitivity
         found = []
         for seed in seeds:
             sample = self.sample(f"seed_{seed}", seed)
@@ -137,7 +146,8 @@ def main(argv=None):
             return 2
 
     try:
-        sensitivity, trips, found = Budget(args.folder, args.header, args.netlist, args.vdd).run(args.seeds)
+        budget = Budget(args.folder, args.header, args.netlist, args.vdd)
+        sensitivity, trips, found = budget.run(args.seeds)
     except (KeyError, ValueError, RuntimeError, OSError) as error:
         print(f"trim_budget: {error}", file=sys.stderr)
         return 2
@@ -145,6 +155,7 @@ def main(argv=None):
     best = best_code(trips)
     print(f"sens_mv_per_fc = {sensitivity:.5g}")
     print(f"best_code = {best}")
+    print(f"code1_step_fc = {budget.code_step_fc:.5g}")
     for code in range(max(best - 2, 0), min(best + 3, len(trips))):
         print(f"static_trip_fc_code{code} = {trips[code]:.5g}")
     for seed, code, trimmed in found:
