@@ -1,4 +1,4 @@
-vsref step when both dac codes go from 0 to 31
+vsref step when both dac codes go from 31 to 0
 .param cdet=20p
 
 vdd vdd_src 0 {vdd}
@@ -7,8 +7,10 @@ vref vref_src 0 0.6
 rvref vref_src vref 100
 vlow low 0 0
 
-* codes 0 then 31, one edge for all ten pins
-vcode code_src 0 pwl(0 0 3u 0 3.002u {vdd})
+* codes 31 then 0, one edge for all ten pins
+* the step runs downwards because at codes 0 the discriminator fires at rest, and the operating
+* point then needs the transient fallback
+vcode code_src 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
 rcode code_src code 1k
 
 cdet qin 0 {cdet}

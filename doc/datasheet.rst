@@ -215,31 +215,81 @@ Trimmed spread
      - ss_1p08V_85C at 27 C
      - ff_1p32V_m40C at 27 C
    * - Trimmed threshold, lowest to highest
-     - TT_RANGE
-     - SS_RANGE
-     - FF_RANGE
+     - 0.76 to 1.01
+     - 0.74 to 1.17
+     - 0.75 to 1.16
    * - Trimmed threshold, mean
-     - TT_MEAN
-     - SS_MEAN
-     - FF_MEAN
+     - 0.91
+     - 0.93
+     - 0.92
    * - Trimmed spread about the mean (limit 0.5)
-     - TT_SPREAD
-     - SS_SPREAD
-     - FF_SPREAD
+     - 0.150
+     - 0.239
+     - 0.246
    * - Trimmed sigma
-     - TT_SIGMA
-     - SS_SIGMA
-     - FF_SIGMA
+     - 0.071
+     - 0.125
+     - 0.111
    * - Untrimmed sigma
-     - TTU_SIGMA
-     - SSU_SIGMA
-     - FFU_SIGMA
+     - 0.70
+     - 0.72
+     - 0.68
    * - Untrimmed spread about the mean
-     - TTU_SPREAD
-     - SSU_SPREAD
-     - FFU_SPREAD
+     - 1.13
+     - 1.18
+     - 1.11
+   * - Trim codes found
+     - 10 to 21
+     - 9 to 20
+     - 11 to 22
 
-BUDGET_TEXT
+Trimmed at 27 C and measured again at -40 and 85 C (ten samples each, typical process), the
+thresholds lie 0.31 fC and 0.40 fC from their means, against the 0.8 fC stretch goal.
+
+The spread is budgeted term by term below, each measured on the transistors. Six mismatch
+samples (samples 3, 7 and 12 at tt_1p20V_27C, and 2, 9 and 18 at ss_1p08V_85C, each taken
+from the trim bench's run of that sample) were run by scripts/trim_budget.py: a noiseless sweep
+of the trim code at threshold code 0 gives each code's static trip and the sample's best code,
+a step from threshold code 0 to 1 gives the code-1 step, and the search is run with five noise
+seeds. The figures are from those runs on the schematic of commit 5caf4b5. The hysteresis term
+is from five mismatch samples of the hysteresis bench at tt_1p20V_27C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Measured (fC)
+     - How it enters
+   * - Trim quantisation
+     - LSB 0.200 to 0.215, so 0.059 rms; best-code residual 0.075 rms over the six samples
+     - the code nearest the baseline still leaves up to half an LSB
+   * - Decision noise of the eight-sample majority
+     - 0.102 rms, pooled over the seeds of each sample
+     - the search ends one code below the best code in 12 of 30 searches, never above and
+       never two codes off, because the preset discriminator must rise past half its
+       hysteresis
+   * - Threshold DAC at code 1
+     - 0.020 rms (code-1 step 0.988 to 1.037)
+     - the trimmed threshold is read at code 1, the search runs at code 0
+   * - Hysteresis
+     - 0.007 rms (hysteresis 0.58 to 0.63 mV)
+     - the search and the measurement both approach the trip from below, so only the
+       hysteresis' own mismatch enters
+   * - Reset pedestal
+     - 0
+     - no reset closes between the search and the measurement (a sample with one fails);
+       in operation the pedestal is at most 0.12 fC over mismatch
+   * - Search trip against measured trip
+     - 0.008 rms, mean +0.035
+     - the slow ramp at code 1 reads 0.019 to 0.050 fC above the static trip at code 0 plus
+       the code-1 step, nearly the same for every sample
+
+The root sum of the terms is 0.13 fC, against a measured trimmed sigma of 0.071 to 0.125 fC at the
+three corners, so the terms account for the spread. Decision noise is the largest term. The first
+channel's trimmed sigma of 0.27 fC came mostly from faults of its trim bench that no longer
+exist: the logic's input bridge counted a clock edge twice whenever ngspice placed a time
+point inside it, which cut search steps short, and the baseline was averaged over windows that
+held noise hits and resets. The trim LSB was also 0.33 fC against 0.2 fC now.
 
 Performance
 -----------
@@ -258,20 +308,20 @@ Performance
      - 2.85
      - 3.02
    * - Sensitivity at 5 and 30 pF (mV/fC)
-     - 3.27, 2.71
+     - 3.26, 2.71
      - 3.08, 2.55
      - 3.16, 2.67
-     - 3.37, 2.82
+     - 3.37, 2.81
    * - ENC at 20 pF, estimate from .noise (e)
      - 1385
      - 1450
      - 1118
-     - 1307
+     - 1308
    * - Linearity, 100 fC against ten times 10 fC, at 20 and 30 pF (%)
-     - 1.15, 1.07
-     - 0.65, 0.73
-     - 0.53, 0.46
-     - 2.56, 2.21
+     - 1.19, 1.11
+     - 0.74, 0.84
+     - 0.55, 0.53
+     - 2.56, 2.26
    * - Phase margin of the csa at 5 and 30 pF (deg)
      - 73.1, 112.8
      - 72.8, 112.1
@@ -280,11 +330,11 @@ Performance
    * - Phase margin of the csa with the switch closed, 5 and 30 pF (deg)
      - 71.6, 97.9
      - 71.7, 100.9
-     - 71.5, 100.6
+     - 71.5, 100.5
      - 72.5, 95.7
    * - Phase margin of the shaper's OTA (deg)
-     - 88.4
-     - 89.7
+     - 88.6
+     - 90.0
      - 91.4
      - 86.9
    * - Hysteresis over threshold LSB
@@ -293,10 +343,10 @@ Performance
      - 0.28
      - 0.21
    * - Time walk from 5 to 80 fC at code 1 (ns)
-     - WALK_TT
-     - WALK_SS85
-     - WALK_SSM40
-     - WALK_FF
+     - 25.4
+     - 30.0
+     - 26.4
+     - 21.7
    * - Power at rest (mW)
      - 0.83
      -
@@ -305,10 +355,10 @@ Performance
 
 ENC is an estimate from .noise on the whole chain with the reset switch open, divided by the
 gain found for a 10 fC pulse. ngspice has no periodic noise analysis, so the noise of the
-clocked parts is not included. The same estimate at 5 pF is 578 to 748 e and at 30 pF 1536 to
-1993 e over the four corners (`signoff sim signoff/mamro.toml noise --at cdet=5e-12,3e-11`,
-run on the schematic of commit 7d04045, before the discriminator and bias revisions, which do
-not enter the noise path).
+clocked parts is not included. The same estimate over the four corners is 577 to 747 e at
+5 pF and 1516 to 1966 e at 30 pF, from `signoff sim signoff/mamro.toml noise --at
+cdet=5e-12,2e-11,3e-11` on the schematic of commit 5caf4b5 (the 20 pF figures of that run equal
+the CI run's).
 
 Limitations
 -----------

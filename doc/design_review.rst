@@ -135,7 +135,8 @@ are below.
    * - R3.5
      - The walk bench stopped with 'timestep too small' at ff_1p32V_m40C.
      - moderate
-     - Shunt and gmin options for every deck, and the walk run shortened.
+     - A 1 TOhm shunt and ten times the default gmin for every deck, chosen on whole runs of
+       every deck at the four corners; the walk run shortened.
      - time_walk (stretch) at every corner
    * - R3.6
      - hyst, stab_shaper and vsref_step used behavioural current sources or an ideal 0.45 V
@@ -158,8 +159,11 @@ are below.
      - The train and walk operating points converged only through the transient fallback,
        which can leave reset_delay's latch undecided.
      - moderate
-     - reset_delay's set gate takes rst_en, and the decks give the armed latch a nodeset.
-     - hit_train, time_walk
+     - The logic's code outputs are held at their reset state while rstn is low, as the
+       logic's asynchronous reset holds them, instead of at ngspice's initial 0; the armed
+       latch gets a nodeset, and the solver starts with gmin stepping.
+     - hit_train, time_walk and the trim rows, whose operating points now solve without the
+       transient fallback
    * - R3.10
      - Sensitivity and the hit train ran at 20 pF only.
      - moderate
@@ -196,3 +200,9 @@ are below.
      - breaks one hit per event
      - Constant-current gain stages, a starved inverter and a filtered rail for the output.
      - own row single_hit (every corner)
+   * - R3.16
+     - At the crossing ff_1p08V_85C the reset pedestal is 0.28 fC, because the input gate
+       leaks most there and the csa's input rests 0.57 mV above csaout.
+     - moderate, outside the sign-off corners
+     - None yet. A stronger feedback device costs linearity at ff_1p32V_m40C.
+     - crossings run (doc/crossings.rst); listed in signoff/pending

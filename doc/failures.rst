@@ -226,7 +226,9 @@ Logic outputs at 0 in the operating point
    operating point of the train, walk and trim decks had threshold code 0 and trim 0, hit
    high, and needed the transient fallback at some corners. The bridge subcircuit now forces
    the reset state (threshold 31, trim 16) while rstn is low, as the logic's asynchronous
-   reset does, and these operating points solve by gmin stepping at every corner.
+   reset does, and these operating points solve by gmin stepping at every corner. The vsref
+   step bench had the same trouble with its codes at 0 at the start, so its step now runs from
+   31 to 0.
 
 Extra clock edges from the logic's input bridge
    The bridge in front of the trim logic read inputs between 0.4 and 0.6 of vdd as unknown, and
