@@ -25,7 +25,7 @@ doc/design_review.rst.
 
 Every figure is from ngspice on the schematic with estimated wire loads (no block is drawn
 yet; no figure is from a model), made by `signoff run signoff/mamro.toml` in the run of
-`.ci/run` of CI_DATE on a clean clone of commit CI_COMMIT, which took CI_TIME s on 8 cores (its
+`.ci/run` of 2026-12-22 on a clean clone of commit bff8c29, which took 1215 s on 8 cores (its
 report is build/signoff/mamro/report.json). The verdict is SIGNOFF OPEN: every row that is
 built is met, and the rows and parts not built yet stand in signoff/pending.
 
