@@ -82,6 +82,9 @@ the bias block's core through stacks of units matched to the core, and the core'
 drains are held at the same voltage by cascodes. A code's voltage is therefore a ratio of rppd
 resistors times a PTAT voltage, flat over process and proportional to absolute temperature.
 
+The LSBs below are those that the hysteresis bench prints at each corner's own temperature in
+the CI run.
+
 .. list-table::
    :header-rows: 1
 
@@ -95,16 +98,16 @@ resistors times a PTAT voltage, flat over process and proportional to absolute t
      - 3.44
      - 2.21
      - 2.35
-   * - Threshold LSB at 27 C, scaled by absolute temperature (mV)
+   * - Threshold LSB scaled to 27 C by absolute temperature (mV)
      - 2.95
+     - 2.88
      - 2.84
-     - 2.86
      - 3.03
-   * - Trim range either side of code 16 (fC)
-     - 3.2
-     - 3.2
-     - 3.2
-     - 3.2
+   * - Trim LSB, a fifth of the threshold LSB (mV)
+     - 0.59
+     - 0.69
+     - 0.44
+     - 0.47
 
 The discriminator's input pair is 80 by 0.5 um PMOS at 5 uA, deep in weak inversion. A stack of
 37 tail units steers 1/296 of the tail current to the side that has won, through minimum
