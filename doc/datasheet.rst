@@ -246,6 +246,11 @@ Trimmed spread
      - 9 to 20
      - 11 to 22
 
+The 20 fixed samples are a small draw. A second draw of 20 samples at tt_1p20V_27C (`signoff sim
+signoff/mamro.toml trim --corner tt_1p20V_27C --samples 20 --seed 2`, on the schematic of commit
+55dcabd) gave trimmed thresholds of 0.77 to 1.18 fC, a spread of 0.23 fC about the mean and a
+sigma of 0.117 fC, with an untrimmed sigma of 0.72 fC.
+
 Trimmed at 27 C and measured again at -40 and 85 C (ten samples each, typical process), the
 thresholds lie 0.31 fC and 0.40 fC from their means, against the 0.8 fC stretch goal.
 
