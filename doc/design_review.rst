@@ -24,7 +24,8 @@ Findings on the plan
      - breaks the enc row
      - One PMOS input device with its source at vdd, NMOS folded cascode, input in moderate
        inversion, 400 uA in the csa.
-     - enc and power rows; own row csa_swing (100 fC at ss_1p08V_m40C and ff_1p32V_m40C)
+     - enc and power rows; own row linearity (100 fC against 10 fC at every corner), which
+       replaced the csa_swing row (see R3.4)
    * - DR2
      - The DACs drew their current from vsref through a 22 kOhm divider, so a code-31 preset
        dipped vsref by 42 to 75 mV, the shaper amplified the dip and the discriminator fired.
