@@ -61,7 +61,9 @@ Vsg, from about 0.60 V at ss_1p08V_m40C to 0.94 V at ff_1p32V_m40C. A long-chann
 Cf holds the DC point. Its gate follows the output through a diode, so it carries at most about
 13 nA for the signal polarity and is about 2 MOhm at rest, a decay time near 1 us. The input
 device's thin gate leaks 20 to 95 pA into the input node, and the feedback device carries that
-current with 0.02 to 0.18 mV across Cf. The decay is kept that short because the reset switch
+current with 0.02 to 0.18 mV across Cf (operating points of the pedestal deck at the four
+corners, on the csa of commit 7d04045, which later commits left unchanged apart from its
+switch dummies). The decay is kept that short because the reset switch
 shorts this voltage at every reset, and the charge it takes off Cf is the leakage times the
 decay time.
 
@@ -260,7 +262,9 @@ from the trim bench's run of that sample) were run by scripts/trim_budget.py: a 
 of the trim code at threshold code 0 gives each code's static trip and the sample's best code,
 a step from threshold code 0 to 1 gives the code-1 step, and the search is run with five noise
 seeds. The figures are from those runs on the schematic of commit 5caf4b5. The hysteresis term
-is from five mismatch samples of the hysteresis bench at tt_1p20V_27C.
+is from five mismatch samples of the hysteresis bench at tt_1p20V_27C (`signoff sim
+signoff/mamro.toml hyst --samples 5`) on the circuits of commit a12e125, which are those of the
+CI run.
 
 .. list-table::
    :header-rows: 1
