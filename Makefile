@@ -1,10 +1,13 @@
 PYTHON ?= python3
+PDK_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/mamro.toml
+BLOCKS := disc idac5
+CONFIGS := $(BLOCKS:%=signoff/%.toml) $(CONFIG)
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all rtl deps test signoff check demo crossings clean
+.PHONY: all rtl layout centroid pictures deps test signoff check demo crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/trim_search.vvp
 
@@ -12,20 +15,38 @@ build/rtl/trim_search.vvp: rtl/trim_search.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# drawn blocks
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	$(PDK_PYTHON) $< $@
+
+centroid: layout
+	$(PYTHON) scripts/centroid.py build/gds/idac5.gds --top idac5 \
+		--array unit:ref=16,b0=1,b1=2,b2=4,b3=8,b4=16
+	$(PYTHON) scripts/centroid.py build/gds/disc.gds --top disc \
+		--array pair:a=4,b=4 --array load:a=2,b=2
+
+pictures: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/disc.gds doc/disc_layout.png --width 600
+	$(PYTHON) scripts/plot_layout.py build/gds/idac5.gds doc/idac5_layout.png --width 600
+
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 test: rtl
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
-	signoff run $(CONFIG)
+# every configuration is run, and the first failure is reported at the end
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the README's test command: build, own tests, sign-off, open rows
-check: deps rtl test
+# the README's test command: build, own tests, centroid check, sign-off, open rows
+check: deps rtl layout test centroid
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory signoff
 
 # the channel at typical: trim search, then the hit train, plotted
 demo: deps rtl

@@ -207,3 +207,40 @@ are below.
      - moderate, outside the sign-off corners
      - None yet. A stronger feedback device costs linearity at ff_1p32V_m40C.
      - crossings run (doc/crossings.rst); listed in signoff/pending
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - Nothing in DRC, LVS or the kit's mismatch models sees where a unit sits. An idac5 with
+       all sixteen units of bit 4 in one half of the array, or a pair with both units of one
+       side on the left, passes every one of them, although a process gradient across the
+       array then becomes a DNL or an offset.
+     - serious, unseen
+     - scripts/centroid.py reads each unit's place from the GDS and fails when the centroid
+       of a bit, of the reference units, or of either side of the discriminator's pair or
+       load lies more than a tenth of a unit pitch off its array's centre.
+     - ``make centroid`` in CI, with its tests and the layout fault
+   * - R4.2
+     - On its first extracted netlist the discriminator fired twice on one slow crossing,
+       because the gate leads of the hysteresis switches ran beside sa and sb (2.4 fF each) and
+       kicked a - b against the fresh decision. The schematic could not show it.
+     - breaks one hit per event
+     - sa and sb on short Metal1 links, fast nets on their own tracks under a supply track.
+     - own rows single_decision (disc alone) and single_hit (channel)
+   * - R4.3
+     - With the disc extracted, the decision's delay on a slow ramp took the hysteresis ratio
+       over 0.33 at ss_1p08V_m40C, and the disc's input offset (1.6 mV sigma) sat at its own
+       row's limit.
+     - breaks hysteresis_ratio
+     - Hysteresis stack of 52 units; the second stage's mirror 24 um by 2 um.
+     - hysteresis_ratio; own row input_offset (disc alone)

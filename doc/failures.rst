@@ -306,3 +306,75 @@ Gain read at a low threshold code
    discriminator then fires early on the rising edge and its kickback reaches shout. The trim
    bench reads the gain at code 6, where the discriminator fires late on the edge as in the
    sensitivity bench at code 5, and the kickback is left for the discriminator's next revision.
+
+Drawn core
+----------
+
+Coupling on the discriminator's first-stage nets
+   The first cut of the disc layout ordered its Metal4 lines by name and packed the tracks, so a
+   ran beside b, b beside c and inp beside m. a and b carried 86 to 88 fF of wiring, with uneven
+   couplings to switching nodes (b to c 7.7 fF against a to c 3.7 fF). inp, a, b and inm now take
+   the lowest tracks with a free track beside each, and their Metal4 lines have quiet
+   neighbours. a and b carry 49 to 51 fF, and every coupling to a switching node is under 0.7 fF.
+
+Capacitor over part of the pair
+   The output filter's cap_cmim, moved over the lower rows to save area, covered half of the
+   bottom pair row. The pair rows now start above it, at a cost of about 360 um2.
+
+Inverted Metal3 box in idac5
+   A drop drawn from a higher to a lower y made an inverted box, which gave M3 errors and left
+   the d nets open in LVS. Spans are drawn from the lower to the higher end.
+
+Double hit on the extracted discriminator
+   On its extracted netlist the discriminator fired, cleared 17 ns later and fired again on one
+   slow crossing, so the block bench read a negative hysteresis (-0.24 mV at tt). The schematic,
+   and the extracted netlist without its wiring capacitors, gave one edge each way. Removing
+   the wiring capacitors one at a time pointed at 20.6 fF from e to m and 10.4 fF from hitn to
+   ib, but with every such coupling under 1 fF a kick of 2.2 mV on a - b remained. Its source
+   was the gate leads of the hysteresis switches (out and hitn), which ran 7 um beside sa and
+   sb, 2.4 fF each, and pushed a - b by 2 to 4 mV against the fresh decision before the
+   hysteresis current arrived. sa and sb now stay on short Metal1 links beside the gate
+   contacts (0.02 fF), the fast nets (e, d, hitn, out) take their own tracks under a supply
+   track, and their spines sit apart from the quiet ones behind a vdd spine. Fast-to-quiet
+   coupling fell from 72 to 3.4 fF in all, and the block bench gives one edge each way at the
+   four corners and in 20 mismatch samples. The own row single_decision now counts the edges.
+
+Hysteresis raised by wiring on the gain stages
+   Wiring on c, d and e delayed the decision by about 27 ns, which on the block bench's
+   15 mV/us ramp read as 1.82 mV of hysteresis against 0.98 mV on the schematic. The third stage
+   and the starved inverter were moved beside the output inverters and the rows aligned next
+   to the spines, which gives 1.16 mV.
+
+Simulation time of the extracted blocks
+   Magic extracts every finger as a device of its own. With idac5's cascodes as 47 fingers of
+   16 um and the disc's tails, mirrors and pair in 2 to 5 um fingers, the extracted blocks held
+   315 devices where their schematics hold 141, and the trim search at tt took 69 s against
+   47 s on the schematic. The first whole run with both blocks extracted took 2019 s for the
+   channel's configuration alone. The idac5 cascodes are now drawn with 13 fingers of up to
+   64 um, the disc's gain-stage tails and mirrors with 4 to 16 um fingers, and the pair's units
+   with 10 um fingers. The matched devices whose ratios need equal fingers (the tail units of
+   the pair and the hysteresis stack, the bias diode) keep theirs.
+
+Cascode finger width in idac5
+   The model's Vgs depends on finger width, so with cascodes of 16, 32 and 64 um fingers the
+   units' drain voltages spread over 29 mV and the systematic DNL rose from 0.005 to 0.036 LSB.
+   Bits 2 to 4 use the reference cascode's 64 um fingers, which gives 0.019 LSB. Bits 0 and 1 are
+   held to 16 and 32 um fingers by their total widths.
+
+Hysteresis over a third of the LSB on the extracted disc
+   With the extracted disc the hysteresis ratio at ss_1p08V_m40C rose from 0.28 to 0.333, over
+   its 0.33, because the decision's delay on the hyst bench's 4 mV/us ramp adds to the trip
+   difference, and that part does not shrink with temperature as the LSB does. The hysteresis
+   stack was lengthened from 37 to 52 units (1/416 of the tail), which gives 0.306.
+
+Input offset of the discriminator
+   The block's own row (3 sigma at most 6 mV over 20 samples) read 4.4 to 7.3 mV on different
+   extractions of the same design, so the population sat at the limit. Runs of the schematic
+   with mismatch kept on one group at a time (the model's mm_ok set to 0 on the rest) gave
+   1.04 mV sigma from the second stage's mirror xm8/xm9, 0.83 mV from the loads, 0.70 mV from
+   the second stage's pair and 0.45 mV from the input pair. The mirror was made 24 um by 2 um,
+   which brought the extracted 3 sigma to 2.95 mV (sigma 1.0 mV).
+
+Timestep too small in the hysteresis bench
+   With the 44-unit stack the hyst bench stopped with 'timestep too small' at the decision at
+   ss_1p08V_m40C. A largest step of 0.4 ns in place of 0.5 ns runs, as does trtol=1.

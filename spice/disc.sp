@@ -7,17 +7,17 @@ xmpd pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12
 xmt tail pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; eight units, 10 ua tail
 
 * input pair and loads
-xm1 a inp tail vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; w/l 160 keeps 5 ua in weak inversion, so the hysteresis follows n ut
-xm2 b inm tail vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xm1 a inp tail vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; w/l 160 keeps 5 ua in weak inversion, so the hysteresis follows n ut
+xm2 b inm tail vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xm3 a a vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; diode loads keep a and b still, so little reaches the inputs
 xm4 b b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * hysteresis
-* a stack of 37 tail units steers 1/296 of the tail into the winning side, so the hysteresis
+* a stack of 52 tail units steers 1/416 of the tail into the winning side, so the hysteresis
 * is 4 ih / gm of the pair and scales with absolute temperature like the threshold lsb; the
-* units match the tail, so the ratio holds over process (0.47 mv at 27 c, and about 0.15 mv
-* more on a 4 mv/us ramp from the 20 ns delay)
-xmh0 h1 pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 34 na
+* units match the tail, so the ratio holds over process (0.33 mv at 27 c, and about 0.15 mv
+* more on a 4 mv/us ramp from the decision's delay)
+xmh0 h1 pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 24 na
 xmh1 h2 pbias h1 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh2 h3 pbias h2 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh3 h4 pbias h3 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -53,7 +53,22 @@ xmh32 h33 pbias h32 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmh33 h34 pbias h33 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh34 h35 pbias h34 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh35 h36 pbias h35 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmh36 hyst pbias h36 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh36 h37 pbias h36 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh37 h38 pbias h37 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh38 h39 pbias h38 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh39 h40 pbias h39 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh40 h41 pbias h40 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh41 h42 pbias h41 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh42 h43 pbias h42 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh43 h44 pbias h43 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh44 h45 pbias h44 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh45 h46 pbias h45 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh46 h47 pbias h46 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh47 h48 pbias h47 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh48 h49 pbias h48 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh49 h50 pbias h49 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh50 h51 pbias h50 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh51 hyst pbias h51 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * minimum switches under cascodes, because the charge of larger ones reaches a and b as a
 * 0.5 mv glitch that can undo a fresh decision
 xmha sa out hyst vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -64,16 +79,16 @@ xmcb b ib sb vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28
 * gain stages
 * two more pairs, so the supply current stays the same whichever way the decision goes; a
 * change of a few ua reaches shout through the supply resistance and the csa
-xm7 tail2 pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u ; 24 tail units, 30 ua
+xm7 tail2 pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u ; six 16 um fingers, 30 ua
 xm5 c a tail2 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xm6 m b tail2 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm8 m m vss vss sg13_lv_nmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; short, so c settles within a few ns
-xm9 c m vss vss sg13_lv_nmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xm16 tail3 pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 20 ua
+xm8 m m vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; long and wide, because its mismatch was the largest share of the offset
+xm9 c m vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xm16 tail3 pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; 20 ua
 xm12 e c tail3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; driven by c against m
 xm13 n m tail3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm14 n n vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xm15 e n vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xm14 n n vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xm15 e n vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * starved inverter
 * e sits between the rails near the threshold, where a plain inverter would draw a crowbar

@@ -4,7 +4,7 @@
 * every cascode shares the units' gate and is 160 times wider per unit length, so the
 * units sit at a fixed drain voltage and the draw from vsref does not depend on whether
 * a unit feeds out or ret
-xmrc iref iref r vss sg13_lv_nmos w=256u l=2u ng=16 as=53.44p ad=48.64p ps=294.7u pd=262.1u ; self-cascode top, sixteen cascode units
+xmrc iref iref r vss sg13_lv_nmos w=256u l=2u ng=4 as=67.84p ad=48.64p ps=386.1u pd=257.5u ; self-cascode top, 16 um per unit, in 64 um fingers to keep the extracted netlist short
 xmref0 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sixteen units, so each unit sinks iref/16
 xmref1 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmref2 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -33,7 +33,7 @@ xmin0 bb0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 * bit 1
 xmu1_0 s1 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
 xmu1_1 s1 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc1 d1 iref s1 vss sg13_lv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; cascode scaled with the bit
+xmc1 d1 iref s1 vss sg13_lv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; cascode scaled with the bit
 xms1 out b1 d1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr1 ret bb1 d1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmip1 bb1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -44,7 +44,7 @@ xmu2_0 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmu2_1 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu2_2 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu2_3 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc2 d2 iref s2 vss sg13_lv_nmos w=64u l=2u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+xmc2 d2 iref s2 vss sg13_lv_nmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u
 xms2 out b2 d2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2 ret bb2 d2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmip2 bb2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -59,7 +59,7 @@ xmu3_4 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmu3_5 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu3_6 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu3_7 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc3 d3 iref s3 vss sg13_lv_nmos w=128u l=2u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u
+xmc3 d3 iref s3 vss sg13_lv_nmos w=128u l=2u ng=2 as=43.52p ad=24.32p ps=257.4u pd=128.8u
 xms3 out b3 d3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr3 ret bb3 d3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmip3 bb3 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -82,7 +82,7 @@ xmu4_12 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.
 xmu4_13 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu4_14 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu4_15 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc4 d4 iref s4 vss sg13_lv_nmos w=256u l=2u ng=16 as=53.44p ad=48.64p ps=294.7u pd=262.1u
+xmc4 d4 iref s4 vss sg13_lv_nmos w=256u l=2u ng=4 as=67.84p ad=48.64p ps=386.1u pd=257.5u ; fingers as in xmrc, since vgs moves with finger width
 xms4 out b4 d4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr4 ret bb4 d4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmip4 bb4 b4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
