@@ -57,5 +57,5 @@ clean:
 	rm -rf build
 
 # crossings of the ranges, outside CI; doc/crossings.rst records the results
-crossings: rtl
+crossings: rtl layout
 	signoff sim crossings/mamro_crossings.toml startup stab_csa pedestal stab_shaper sens vsref_step hyst reset_short train --out build/crossings

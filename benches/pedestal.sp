@@ -55,6 +55,10 @@ xwhit hitdisc vss cparasitic c=20f
 xwrst rst vss cparasitic c=15f
 xwrstb rstb vss cparasitic c=15f
 
+* a tighter truncation error, because the default stalled with 'timestep too small' on the
+* extracted discriminator in one run of this deck
+.option trtol=1
+
 .control
 save shout qin csaout
 tran 1n 2.6u

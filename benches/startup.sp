@@ -16,6 +16,10 @@ xdut vdd 0 qin vref high low low low low low low low low high high shout hit cha
 cshout shout 0 1p
 chit hit 0 20f
 
+* a tighter truncation error, because the default stalled with 'timestep too small' on the
+* extracted discriminator in one run of this deck
+.option trtol=1
+
 * the csa's 10 ua output of the bias mirror, read as its device current
 .control
 save @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]

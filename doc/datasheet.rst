@@ -112,9 +112,11 @@ the CI run.
      - 0.47
 
 The discriminator's input pair is 80 by 0.5 um PMOS at 5 uA, deep in weak inversion. A stack of
-37 tail units steers 1/296 of the tail current to the side that has won, through minimum
+52 tail units steers 1/416 of the tail current to the side that has won, through minimum
 switches under cascodes, so the hysteresis is a fixed fraction of the pair's Id/gm and scales
-with absolute temperature like the threshold LSB. Two further differential stages keep the
+with absolute temperature like the threshold LSB. On the slow ramp of the hysteresis bench
+the decision's delay adds about as much again, and that part does not scale with temperature,
+so the ratio of hysteresis to LSB is highest at -40 C. Two further differential stages keep the
 supply current the same whichever way the decision goes, a starved inverter follows them, and
 the output inverters run from a local rail behind 20 kOhm and 1 pF. Without these, the edges of
 the decision reached shout through the supply resistance and the csa's gain from vdd and gave
