@@ -49,7 +49,7 @@ check: deps rtl layout test centroid
 	@$(MAKE) --no-print-directory signoff
 
 # the channel at typical: trim search, then the hit train, plotted
-demo: deps rtl
+demo: deps rtl layout
 	signoff sim $(CONFIG) train --corner $(TYPICAL)
 	$(PYTHON) scripts/plot_train.py build/signoff/mamro.sim.train/spec/train/$(TYPICAL)/hits.txt build/train.png
 

@@ -12,9 +12,11 @@ of the GEMINI chip (Design and Development of an Integrated Readout System for t
 Detector, GEMINI part, section "Reset Trigger"). A binary search in logic sets a 5-bit trim per
 channel.
 
-Every figure below is from ngspice on the schematic with estimated wire loads. None is from an
-extracted layout, because no block is drawn yet, and none is from a model. Figures come from
-the run of `.ci/run` that the README names, unless their table names another run.
+Every figure below is from ngspice on a netlist in which the discriminator and both idac5 are
+their extracted layouts (capacitance only, with mismatch) and the other blocks are schematics
+with estimated wire loads, unless a table or paragraph says otherwise. None is from a model.
+Figures come from the run of `.ci/run` that the README names, unless their table names another
+run.
 
 Pins
 ----
@@ -222,48 +224,52 @@ Trimmed spread
      - ss_1p08V_85C at 27 C
      - ff_1p32V_m40C at 27 C
    * - Trimmed threshold, lowest to highest
-     - 0.76 to 1.01
-     - 0.74 to 1.17
-     - 0.75 to 1.16
+     - 0.73 to 1.03
+     - 0.74 to 1.08
+     - 0.75 to 1.05
    * - Trimmed threshold, mean
      - 0.91
      - 0.93
-     - 0.92
+     - 0.89
    * - Trimmed spread about the mean (limit 0.5)
-     - 0.150
-     - 0.239
-     - 0.246
+     - 0.188
+     - 0.189
+     - 0.159
    * - Trimmed sigma
-     - 0.071
-     - 0.125
-     - 0.111
+     - 0.077
+     - 0.101
+     - 0.080
    * - Untrimmed sigma
-     - 0.70
-     - 0.72
-     - 0.68
+     - 0.48
+     - 0.50
+     - 0.47
    * - Untrimmed spread about the mean
-     - 1.13
-     - 1.18
-     - 1.11
+     - 0.92
+     - 0.93
+     - 0.91
    * - Trim codes found
-     - 10 to 21
-     - 9 to 20
-     - 11 to 22
+     - 12 to 21
+     - 10 to 20
+     - 12 to 21
 
-The 20 fixed samples are a small draw. A second draw of 20 samples at tt_1p20V_27C (`signoff sim
-signoff/mamro.toml trim --corner tt_1p20V_27C --samples 20 --seed 2`, on the schematic of commit
-55dcabd) gave trimmed thresholds of 0.77 to 1.18 fC, a spread of 0.23 fC about the mean and a
+The untrimmed sigma fell from about 0.70 fC on the schematics of commit bff8c29 to 0.47 to
+0.50 fC, because the discriminator's second-stage mirror, which gave the largest share of its
+input offset, was made four times larger when the block was drawn. The 20 fixed samples are a
+small draw. A second draw of 20 samples at tt_1p20V_27C (`signoff sim signoff/mamro.toml trim
+--corner tt_1p20V_27C --samples 20 --seed 2`, on the schematic of commit 55dcabd, before the
+layouts) gave trimmed thresholds of 0.77 to 1.18 fC, a spread of 0.23 fC about the mean and a
 sigma of 0.117 fC, with an untrimmed sigma of 0.72 fC.
 
 Trimmed at 27 C and measured again at -40 and 85 C (ten samples each, typical process), the
-thresholds lie 0.31 fC and 0.40 fC from their means, against the 0.8 fC stretch goal.
+thresholds lie 0.20 fC and 0.31 fC from their means, against the 0.8 fC stretch goal.
 
 The spread is budgeted term by term below, each measured on the transistors. Six mismatch
 samples (samples 3, 7 and 12 at tt_1p20V_27C, and 2, 9 and 18 at ss_1p08V_85C, each taken
 from the trim bench's run of that sample) were run by scripts/trim_budget.py: a noiseless sweep
 of the trim code at threshold code 0 gives each code's static trip and the sample's best code,
 a step from threshold code 0 to 1 gives the code-1 step, and the search is run with five noise
-seeds. The figures are from those runs on the schematic of commit 5caf4b5. The hysteresis term
+seeds. The figures are from those runs on the schematic of commit 5caf4b5, before the disc and
+idac5 were drawn, and were not run again on the extracted blocks. The hysteresis term
 is from five mismatch samples of the hysteresis bench at tt_1p20V_27C (`signoff sim
 signoff/mamro.toml hyst --samples 5`) on the circuits of commit a12e125, which are those of the
 CI run.
@@ -318,24 +324,24 @@ Performance
      - ff_1p32V_m40C
    * - Sensitivity at 20 pF (mV/fC)
      - 2.91
-     - 2.74
+     - 2.73
      - 2.85
      - 3.02
    * - Sensitivity at 5 and 30 pF (mV/fC)
      - 3.26, 2.71
-     - 3.08, 2.55
-     - 3.16, 2.67
+     - 3.08, 2.54
+     - 3.16, 2.66
      - 3.37, 2.81
    * - ENC at 20 pF, estimate from .noise (e)
-     - 1385
-     - 1450
-     - 1118
-     - 1308
+     - 1387
+     - 1453
+     - 1119
+     - 1309
    * - Linearity, 100 fC against ten times 10 fC, at 20 and 30 pF (%)
-     - 1.19, 1.11
-     - 0.74, 0.84
-     - 0.55, 0.53
-     - 2.56, 2.26
+     - 1.33, 1.29
+     - 0.95, 1.07
+     - 0.73, 0.78
+     - 2.72, 2.51
    * - Phase margin of the csa at 5 and 30 pF (deg)
      - 73.1, 112.8
      - 72.8, 112.1
@@ -347,20 +353,20 @@ Performance
      - 71.5, 100.5
      - 72.5, 95.7
    * - Phase margin of the shaper's OTA (deg)
-     - 88.6
-     - 90.0
-     - 91.4
-     - 86.9
+     - 88.5
+     - 89.9
+     - 91.3
+     - 86.8
    * - Hysteresis over threshold LSB
      - 0.21
      - 0.22
-     - 0.28
-     - 0.21
+     - 0.31
+     - 0.20
    * - Time walk from 5 to 80 fC at code 1 (ns)
-     - 25.4
-     - 30.0
-     - 26.4
-     - 21.7
+     - 26.6
+     - 31.6
+     - 28.0
+     - 22.7
    * - Power at rest (mW)
      - 0.83
      -
@@ -371,8 +377,97 @@ ENC is an estimate from .noise on the whole chain with the reset switch open, di
 gain found for a 10 fC pulse. ngspice has no periodic noise analysis, so the noise of the
 clocked parts is not included. The same estimate over the four corners is 577 to 747 e at
 5 pF and 1516 to 1966 e at 30 pF, from `signoff sim signoff/mamro.toml noise --at
-cdet=5e-12,2e-11,3e-11` on the schematic of commit 5caf4b5 (the 20 pF figures of that run equal
-the CI run's).
+cdet=5e-12,2e-11,3e-11` on the schematic of commit 5caf4b5, before the layouts (its 20 pF
+figures lie within 3 e of the CI run's).
+
+Layout
+------
+
+The discriminator and idac5 are drawn in KLayout from the kit's PCells, each by one short
+Python script (layout/disc.py, layout/idac5.py), and `make layout` writes their GDS into
+build/gds. Both instances of idac5 in the channel use the same layout. The other blocks are
+not drawn yet and are simulated as schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Devices, schematic and extracted
+     - DRC
+     - LVS
+     - Centroid check
+   * - disc
+     - 96 by 107
+     - 10344
+     - 83 and 140
+     - no violation
+     - match
+     - every group on centre
+   * - idac5
+     - 70 by 107
+     - 7511
+     - 73 and 92
+     - no violation
+     - match
+     - every group on centre
+
+idac5 places its sixteen reference units and its 31 bit units (all 1 um by 20 um) in one array
+of five rows by nineteen columns. The middle three rows hold the units and four inner
+dummies, and a ring of dummies surrounds them. Every group is point-symmetric about the
+centre, with bit 0's single unit in the middle:
+
+.. code-block:: text
+
+   dd3r424r313r424r3dd
+   dr4r4r4r404r4r4r4rd
+   dd3r424r313r424r3dd
+
+The cascodes stand beside the array in fingers of 16 to 64 um, and the switches and
+inverters of each bit sit in a row below them. In the discriminator the input pair is drawn as
+four units a side in two rows (dABBAd over dBAABd) and the diode loads as two units a side
+(dABBAd), with dummies at the ends. Fast nets (e, d, hitn, out) take their own routing tracks
+under a supply track, apart from the quiet ones, and the nodes under the hysteresis switches
+stay on short first-metal links, because 2 fF from a switching gate lead there undid a fresh
+decision.
+
+The layouts are extracted with capacitance only by signoff's Magic flow, and every channel
+bench, the trim search's samples included, simulates the extracted disc and both extracted
+idac5 with mismatch. `make centroid` reads every unit's place from the GDS and fails when the
+centroid of a bit, of the reference units, or of either side of the pair or the loads lies
+more than a tenth of a unit pitch off its array's centre, a fault that DRC, LVS and the kit's
+mismatch models cannot see.
+
+.. figure:: disc_layout.png
+
+   The discriminator's layout, drawn from build/gds/disc.gds by scripts/plot_layout.py.
+
+.. figure:: idac5_layout.png
+
+   idac5's layout, drawn from build/gds/idac5.gds by scripts/plot_layout.py.
+
+The blocks' own rows, from the CI run, on their extracted layouts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - disc input offset, mean - 3 sigma and mean + 3 sigma over 20 samples at tt (mV)
+     - within -6 to 6
+     - -3.64 and 2.95
+   * - disc edges of out over one slow crossing each way, at every corner
+     - exactly 2
+     - 2
+   * - idac5 worst DNL over 20 samples at tt (LSB)
+     - at most 0.5
+     - 0.181
+
+The input offset's limit follows from the trim range. The trim DAC reaches 16 LSB of 0.59 mV
+either side (9.4 mV), so an offset within 6 mV at 3 sigma leaves the untrimmed spread about
+4.5 sigma inside it.
 
 Limitations
 -----------
@@ -382,3 +477,7 @@ up, the csa's DC point needs tens of microseconds to settle, because the input g
 holds the input low until the feedback device recovers it. At the crossing of the fast process
 with 1.08 V and 85 C the reset pedestal is 0.28 fC, above the 0.2 fC of the sign-off corners,
 because the input gate leaks most there (doc/crossings.rst).
+The crossings run (doc/crossings.rst) was made on the schematics before the discriminator and
+idac5 were drawn and has not been run again with the extracted blocks. Magic extracts every
+finger as a device, so the extracted blocks make the channel's benches about a third slower
+than the schematics, and CI takes close to its 30 minutes.
