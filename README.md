@@ -28,8 +28,8 @@ are their extracted layouts (capacitance only, with mismatch) and every other bl
 schematic with estimated wire loads. They are marked "channel, disc and idac5 extracted" below.
 No figure is from a model. They were made by `.ci/run` of 2026-12-22 on a clean clone of
 commit cd623b6, which took 1603 s on 8 cores (its reports are build/signoff/*/report.json).
-signoff's own table prints "on the schematic" for these rows, because most blocks of the
-netlist are schematics. The verdict for the channel is SIGNOFF OPEN: every row that is built is
+signoff's own table prints "on the schematic" for these rows, although each run's netlist (its
+cells.spice) holds the extracted disc and idac5. The verdict for the channel is SIGNOFF OPEN: every row that is built is
 met, and the rows and parts not built yet stand in signoff/pending. The two drawn blocks are
 signed off alone with SIGNOFF PASS.
 
