@@ -15,8 +15,8 @@ xm4 b b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * hysteresis
 * a stack of 52 tail units steers 1/416 of the tail into the winning side, so the hysteresis
 * is 4 ih / gm of the pair and scales with absolute temperature like the threshold lsb; the
-* units match the tail, so the ratio holds over process (0.33 mv at 27 c, and about 0.15 mv
-* more on a 4 mv/us ramp from the decision's delay)
+* units match the tail, so the ratio holds over process (0.33 mv at 27 c; on a 4 mv/us ramp
+* the decision's delay adds about as much again)
 xmh0 h1 pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 24 na
 xmh1 h2 pbias h1 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh2 h3 pbias h2 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
