@@ -155,7 +155,7 @@ long-channel, its timing capacitors 0.5 pF, and it runs from a local rail behind
      - 0.082
      - +0.11
    * - ss_1p08V_m40C
-     - 240
+     - 241
      - 332
      - 0.053
      - +0.09
@@ -271,8 +271,8 @@ a step from threshold code 0 to 1 gives the code-1 step, and the search is run w
 seeds. The figures are from those runs on the schematic of commit 5caf4b5, before the disc and
 idac5 were drawn, and were not run again on the extracted blocks. The hysteresis term
 is from five mismatch samples of the hysteresis bench at tt_1p20V_27C (`signoff sim
-signoff/mamro.toml hyst --samples 5`) on the circuits of commit a12e125, which are those of the
-CI run.
+signoff/mamro.toml hyst --samples 5`) on the schematic of commit a12e125, before the layouts,
+with the 37-unit hysteresis stack.
 
 .. list-table::
    :header-rows: 1

@@ -378,3 +378,6 @@ Input offset of the discriminator
 Timestep too small in the hysteresis bench
    With the 44-unit stack the hyst bench stopped with 'timestep too small' at the decision at
    ss_1p08V_m40C. A largest step of 0.4 ns in place of 0.5 ns runs, as does trtol=1.
+   In the CI run of the first extracted channel, the start-up bench at ff_1p32V_m40C and
+   sample 12 of the pedestal bench stopped the same way. Both decks now set trtol=1, which ran
+   them at no measurable cost.
