@@ -5,7 +5,7 @@ BLOCKS := disc idac5
 CONFIGS := $(BLOCKS:%=signoff/%.toml) $(CONFIG)
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all rtl layout centroid pictures deps test signoff check demo crossings clean
+.PHONY: all rtl layout centroid pictures model-pictures deps test signoff check demo crossings clean
 
 all: rtl layout
 
@@ -31,6 +31,11 @@ centroid: layout
 pictures: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/disc.gds doc/disc_layout.png --width 600
 	$(PYTHON) scripts/plot_layout.py build/gds/idac5.gds doc/idac5_layout.png --width 600
+
+# the model bench at typical, then the datasheet's pulses, S-curves and threshold spread
+model-pictures: deps layout
+	signoff sim $(CONFIG) model --corner $(TYPICAL) --out build/model
+	$(PYTHON) -m scripts.plot_model build/model/spec/model/$(TYPICAL) "model bench, $(TYPICAL)" doc
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -32,7 +32,7 @@ UNTRIMMED_RAMP_MV_PER_US = 20.0
 
 OPTIONS = ".options reltol=1e-4 method=gear"
 RETRY_OPTIONS = (".options gmin=1e-11", ".options gmin=1e-11 rshunt=1e12")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
+FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 CHANNEL = """\
 xdut vdd 0 qin vref thr0 thr1 thr2 thr3 thr4 trim0 trim1 trim2 trim3 trim4 rst_en shout hit channel
@@ -60,13 +60,16 @@ def stop_at_trip(ramp_start, vdd):
     return element, command
 
 
-def parse_figures(text):
-    """Every 'name = number' line of an ngspice log, as floats."""
+def parse_figures(text, unique=False):
+    """Every 'name = number' line of an ngspice log, as floats; with unique, a name printed twice fails."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1).lower()] = float(match.group(2))
+            name = match.group(1).lower()
+            if unique and name in figures:
+                raise ValueError(f"{name} printed twice")
+            figures[name] = float(match.group(2))
     return figures
 
 
@@ -175,7 +178,8 @@ class Sample:
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
-        self.seed = int(environ.get("SIGNOFF_SEED", "1"))
+        # a run without mismatch has an empty seed, and its noise record then takes seed 1
+        self.seed = int(environ.get("SIGNOFF_SEED") or "1")
         self.write_spiceinit()
 
     def write_spiceinit(self):
