@@ -244,3 +244,36 @@ Drawn core
      - breaks hysteresis_ratio
      - Hysteresis stack of 52 units; the second stage's mirror 24 um by 2 um.
      - hysteresis_ratio; own row input_offset (disc alone)
+
+Model and trim logic
+--------------------
+
+The plan for the model, the trim logic's bench and the production procedure got the same
+review before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The model bench runs without mismatch, because the model_peak row has no samples, so it
+       cannot give a spread sample by sample. Comparing the model's untrimmed threshold of each
+       channel with a transistor sample would compare two unrelated draws.
+     - breaks the model's comparison with the transistors
+     - Each mismatch sigma comes from the kit's mismatch parameters and the simulated gm/Id of
+       the devices that set it (disc pair and loads, OTA pair and load, DAC units, trim centre).
+       The model's untrimmed sigma is compared with the sigma of the trim bench's 20 samples as
+       statistics, within the 99 % bounds of a sample sigma of 20.
+     - goal model_untrimmed_sigma_ratio; model tests of the stage offset
+   * - R5.2
+     - A logic bench with a noiseless comparator gives eight equal samples at every step, so a
+       majority of four passes it as well as the designed five.
+     - a majority slip goes unseen
+     - The bench drives directed steps of exactly four and exactly five high samples and checks
+       the bit kept, besides its seeded noisy channels.
+     - trim_logic_bench; fault trim_majority_four

@@ -381,3 +381,40 @@ Timestep too small in the hysteresis bench
    In the CI run of the first extracted channel, the start-up bench at ff_1p32V_m40C and
    sample 12 of the pedestal bench stopped the same way. Both decks now set trtol=1, which ran
    them at no measurable cost.
+
+Model
+-----
+
+alterparam left the pad unchanged
+   The model bench first changed the pad between its AC runs with alterparam and reset, and all
+   three runs gave the same transimpedance. The pad is now a capacitor changed by alter.
+
+Three noise runs read as one
+   Repeated setplot noise2 after each .noise run read the first pad's total noise three times,
+   because ngspice numbers every new noise plot. The bench now addresses the plots by number.
+
+Shaper fit past the OTA's second pole
+   Fitting the shaper's CR-RC up to 100 MHz put the 2 fC peak 3.5 % off the transistors',
+   because the OTA's second pole bends the phase there. The fit band is now 100 kHz to 30 MHz.
+
+Model peak at 80 fC at ff_1p32V_m40C
+   With a linear leak the model's 80 fC peak was 5.37 % below the transistors' at
+   ff_1p32V_m40C (2 and 20 fC: 0.56 % and 2.26 % below), against the 5 % of the model_peak row.
+   csaout's tail after 80 fC fell at a steady 34 mV/us, about 17 nA on C_q, where the
+   small-signal leak (0.78 us) would carry 90 nA. The feedback device's current saturates
+   for the signal polarity, so large pulses lose less before the peak. The model now limits
+   the leak by a tanh, with the limit taken from the same run's tail of csaout. The errors at
+   ff_1p32V_m40C became 0.54, 0.79 and 0.63 % when the run's data was fitted again.
+
+Trim logic flow
+---------------
+
+Flow writing outside build/
+   The flow's last steps run KLayout, which saved its settings in ~/.klayout and its runtime
+   files in /tmp/runtime-root. The bench now sets KLAYOUT_HOME and XDG_RUNTIME_DIR to folders
+   under build/flow.
+
+Clock-tree dummy loads without parasitics
+   The clkload inverters that the tree builder adds have no output net, so the parasitic
+   annotation report always lists them as unannotated. The bench exempts drivers that have no
+   net, by their connection and not by their names.

@@ -23,15 +23,17 @@ doc/design_review.rst.
 
 ## Results
 
-The channel's figures are from ngspice on a netlist in which the discriminator and both idac5
-are their extracted layouts (capacitance only, with mismatch) and every other block is its
-schematic with estimated wire loads. They are marked "channel, disc and idac5 extracted" below.
-No figure is from a model. They were made by `.ci/run` of 2026-12-22 on a clean clone of
-commit cd623b6, which took 1603 s on 8 cores (its reports are build/signoff/*/report.json).
-signoff's own table prints "on the schematic" for these rows, although each run's netlist (its
-cells.spice) holds the extracted disc and idac5. The verdict for the channel is SIGNOFF OPEN: every row that is built is
-met, and the rows and parts not built yet stand in signoff/pending. The two drawn blocks are
-signed off alone with SIGNOFF PASS.
+Each figure is marked by its source. "Channel, disc and idac5 extracted" figures are from
+ngspice on a netlist in which the discriminator and both idac5 are their extracted layouts
+(capacitance only, with mismatch) and every other block is its schematic with estimated wire
+loads. "Model" figures are from the Python model in model/, whose parameters the model bench
+takes from block runs of that netlist at the same corner. The circuit figures were made by
+`.ci/run` of 2026-12-22 on a clean clone of commit cd623b6, which took 1603 s on 8 cores; the
+circuits have not changed since. The model, trim logic and flow figures are from the runs
+named in doc/datasheet.rst. signoff's own table prints "on the schematic" for the channel's
+rows, although each run's netlist (its cells.spice) holds the extracted disc and idac5. The
+verdict for the channel is SIGNOFF OPEN: every row that is built is met, and what is still
+open stands in signoff/pending. The two drawn blocks are signed off alone with SIGNOFF PASS.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source | status |
 |---|---|---|---|---|---|---|---|
@@ -56,8 +58,16 @@ signed off alone with SIGNOFF PASS.
 | reset delay (ns), own row | 120 to 300 | 199 | 252 | 241 | 155 | channel, disc and idac5 extracted | met |
 | csaout drift over three 40 fC hits at code 20 (mV), own row | at most 10 | 0.37 | 0.43 | 0.90 | 0.29 | channel, disc and idac5 extracted | met |
 | time walk 5 to 80 fC (ns), stretch | under 20 | 26.6 | 31.6 | 28.0 | 22.7 | channel, disc and idac5 extracted | not met, stretch (printed, gates nothing) |
-| model peak against transistors (%) | at most 5 | | | | | | not built, pending |
-| trim logic bench, reset test, flow slack and routing | 0 failures, 0 unknown, slack at least 0, 0 violations | | | | | | not built, pending |
+| model peak at 2, 20 and 80 fC against the transistors, worst (%) | at most 5 | 1.60 | 2.76 | 2.46 | 0.79 | model against channel, disc and idac5 extracted | met |
+| model untrimmed sigma (fC), and its ratio to the trim bench's at tt | ratio 0.70 to 1.67 | 0.574 (ratio 1.20) | 0.594 | 0.606 | 0.572 | model | met |
+| model trimmed sigma, 1000 channels (fC) | printed | 0.115 | 0.131 | 0.098 | 0.101 | model | |
+| model trim yield, within 0.5 fC of the mean (%) | printed | 100 | 100 | 100 | 100 | model | |
+| model baseline spread of shout, sigma (mV) | printed | 0.971 | 0.963 | 0.982 | 0.978 | model | |
+| model ENC at 20 pF (e) | printed | 1469 | 1523 | 1174 | 1408 | model | |
+| trim logic bench, failed checks | 0 | 0 | | | | Icarus | met |
+| trim logic reset test, unknown output bits | 0 | 0 | | | | Icarus | met |
+| trim logic setup and hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 4.671, 0.143 | | | | OpenROAD, routed | met |
+| trim logic router violations | 0 | 0 | | | | OpenROAD, routed | met |
 
 Trim search and thresholds, 20 fixed-seed mismatch samples at each corner (10 at each end of
 the temperature range), thresholds at code 1 referred through each sample's own gain, all from
@@ -92,6 +102,16 @@ The drawn blocks, each from its own configuration in the same run, on its extrac
 | both | centroid of every matched group (`make centroid`) | within 0.1 pitch of the array's centre | 0.000 pitch | met |
 | idac5 | planted fault idac5_unit_swapped (one bit 3 unit swapped with a reference unit) | caught | caught by the centroid check | met |
 
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the
+project. Each must fail its check there, and passes without the patch.
+
+| fault | slip | caught by |
+|---|---|---|
+| dac_return_to_ground | the DAC's steered-away current returns to ground instead of vsref | vsref_step row |
+| cf_slip | the csa's Cf drawn 25.8 um square, 1 pF instead of 0.5 pF | sensitivity row; it moves the model's sensitivity from 2.92 to 1.63 mV/fC and its untrimmed sigma from 0.57 to 1.03 fC at tt (one model bench run on a patched copy) |
+| idac5_unit_swapped | one bit 3 unit of idac5 swapped with a reference unit | centroid check |
+| trim_majority_four | the trim search keeps a bit on four of eight samples | trim_logic_bench row (3 failed checks) |
+
 ## Sign-off
 
 The project needs the `signoff` command (read `signoff help`). It runs three configurations:
@@ -114,6 +134,7 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | `make layout` | writes build/gds/disc.gds and build/gds/idac5.gds from layout/*.py |
 | `make centroid` | checks from the GDS that every matched group of units is centred on its array |
 | `make pictures` | draws doc/disc_layout.png and doc/idac5_layout.png from the GDS |
+| `make model-pictures` | runs the model bench at tt_1p20V_27C and draws doc/pulses.png, doc/s_curves.png and doc/thresholds.png |
 | `make crossings` | runs each block's shortest bench and the hit train at the crossings of the ranges (crossings/mamro_crossings.toml), outside CI |
 
 `make check` is the test command that CI (`.ci/run`) calls.
@@ -125,9 +146,13 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | spice/ | one block a file: bias, refdiv, csa, ota_miller, disc, idac5, trim_centre, reset_delay, and the parents shaper, threshold and channel |
 | layout/ | disc.py and idac5.py, which place the kit's PCells for the two drawn blocks |
 | rtl/ | trim_search.sv |
-| benches/ | ngspice decks, one a sign-off bench, the trim bench (a command) with its noise source, the hit counter, and in benches/blocks/ the benches of the drawn blocks alone |
+| tb/ | the self-checking testbench of trim_search and its reset test, for Icarus |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script for trim_search |
+| model/ | the channel model: transfer, noise, thresholds and mismatch, and the trim search on a population |
+| production/ | the production-trim procedure that a tester runs for each chip |
+| benches/ | ngspice decks, one a sign-off bench; the command benches trim (with its noise source), model, trim_rtl and trim_flow; the hit counter; and in benches/blocks/ the benches of the drawn blocks alone |
 | signoff/ | the three configurations, the shared corners, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run |
-| scripts/ | the centroid check, the layout and train plots, and the trimmed-spread budget script |
-| tests/ | tests of the measurement code and the centroid check, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures, crossings, train.png (scripts/plot_train.py, from the train bench of the CI run above at tt_1p20V_27C, channel with disc and idac5 extracted) and the two layouts' PNGs (scripts/plot_layout.py, from the GDS of the same commit) |
+| scripts/ | the centroid check, the layout, train and model plots, the trimmed-spread budget script and the copy of model parameters into a test case |
+| tests/ | tests of the measurement code, the model, the production procedure and the centroid check; the model's typical parameters in tests/cases/ (written by scripts/model_case.py from a model bench run); the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design failures, crossings, train.png (scripts/plot_train.py, from the train bench of the CI run above at tt_1p20V_27C, channel with disc and idac5 extracted) the two layouts' PNGs (scripts/plot_layout.py, from the GDS of the same commit), and pulses.png, s_curves.png and thresholds.png (`make model-pictures`, model bench at tt_1p20V_27C) |
