@@ -27,13 +27,14 @@ Each figure is marked by its source. "Channel, disc and idac5 extracted" figures
 ngspice on a netlist in which the discriminator and both idac5 are their extracted layouts
 (capacitance only, with mismatch) and every other block is its schematic with estimated wire
 loads. "Model" figures are from the Python model in model/, whose parameters the model bench
-takes from block runs of that netlist at the same corner. The circuit figures were made by
-`.ci/run` of 2026-12-22 on a clean clone of commit cd623b6, which took 1603 s on 8 cores; the
-circuits have not changed since. The model, trim logic and flow figures are from the runs
-named in doc/datasheet.rst. signoff's own table prints "on the schematic" for the channel's
-rows, although each run's netlist (its cells.spice) holds the extracted disc and idac5. The
-verdict for the channel is SIGNOFF OPEN: every row that is built is met, and what is still
-open stands in signoff/pending. The two drawn blocks are signed off alone with SIGNOFF PASS.
+takes from block runs of that netlist at the same corner. Every figure below was made by
+`.ci/run` of 2026-12-22 on a clean clone of commit f881174, which took 1794 s on 8 cores (its
+reports are build/signoff/*/report.json); the circuit figures equal those of the earlier CI run
+of cd623b6, as the circuits have not changed since. signoff's own table prints "on the
+schematic" for the channel's rows, although each run's netlist (its cells.spice) holds the
+extracted disc and idac5. All three configurations gave SIGNOFF PASS, every planted fault was
+caught, and signoff/pending holds one open item of the project's own, the crossings of the
+ranges (doc/crossings.rst), which signoff does not judge.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source | status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +60,7 @@ open stands in signoff/pending. The two drawn blocks are signed off alone with S
 | csaout drift over three 40 fC hits at code 20 (mV), own row | at most 10 | 0.37 | 0.43 | 0.90 | 0.29 | channel, disc and idac5 extracted | met |
 | time walk 5 to 80 fC (ns), stretch | under 20 | 26.6 | 31.6 | 28.0 | 22.7 | channel, disc and idac5 extracted | not met, stretch (printed, gates nothing) |
 | model peak at 2, 20 and 80 fC against the transistors, worst (%) | at most 5 | 1.60 | 2.76 | 2.46 | 0.79 | model against channel, disc and idac5 extracted | met |
-| model untrimmed sigma (fC), and its ratio to the trim bench's at tt | ratio 0.70 to 1.67 | 0.574 (ratio 1.20) | 0.594 | 0.606 | 0.572 | model | met |
+| model untrimmed sigma (fC), and its ratio to the trim bench's at tt | ratio 0.70 to 1.67 | 0.574 (ratio 1.19) | 0.594 | 0.606 | 0.572 | model | met |
 | model trimmed sigma, 1000 channels (fC) | printed | 0.115 | 0.131 | 0.098 | 0.101 | model | |
 | model trim yield, within 0.5 fC of the mean (%) | printed | 100 | 100 | 100 | 100 | model | |
 | model baseline spread of shout, sigma (mV) | printed | 0.971 | 0.963 | 0.982 | 0.978 | model | |
@@ -119,7 +120,9 @@ signoff/mamro.toml, the channel's benches at the corners of the locked limits in
 signoff/mamro.limits.toml, and signoff/disc.toml and signoff/idac5.toml, which hold each drawn
 block alone to DRC, LVS, extraction and a row of its own at the same corners
 (signoff/corners.toml). Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which CI prints.
+everything that failed is listed in signoff/pending, which CI prints. The channel's rows
+include the model bench at every corner, the trim logic's Icarus benches and its OpenROAD
+flow, each a command bench.
 
 ## Use
 
@@ -130,7 +133,7 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | command | what it does |
 |---|---|
 | `make demo` | builds the trim logic and the layouts, runs the channel at tt_1p20V_27C through the trim search and the 80, 2, 20, 2, 80 fC hit train, and writes build/train.png of shout and hit |
-| `make check` | installs the Python packages, builds the logic and the layouts, runs the project's own tests and the centroid check, prints signoff/pending and runs `signoff run` on the three configurations (about 27 minutes on 8 cores) |
+| `make check` | installs the Python packages, builds the logic and the layouts, runs the project's own tests and the centroid check, prints signoff/pending and runs `signoff run` on the three configurations (about 30 minutes on 8 cores) |
 | `make layout` | writes build/gds/disc.gds and build/gds/idac5.gds from layout/*.py |
 | `make centroid` | checks from the GDS that every matched group of units is centred on its array |
 | `make pictures` | draws doc/disc_layout.png and doc/idac5_layout.png from the GDS |
