@@ -430,7 +430,7 @@ steps of the same sample, because some untrimmed channels fire at code 1 with no
 .. figure:: train.png
 
    The trim search, then hits of 80, 2, 20, 2 and 80 fC at threshold code 1, tt_1p20V_27C, 20 pF
-   (extracted channel, train bench of the CI run that the README names, drawn by
+   (extracted channel, train bench of the CI run of commit cd623b6, drawn by
    scripts/plot_train.py).
 
 Trim logic
@@ -984,7 +984,7 @@ recovers it. At the crossing of the fast process with 1.08 V and 85 C the reset 
 and the start-up bench stopped with 'timestep too small' at two crossings, so bias start-up
 there has no figure (doc/crossings.rst). The crossings run was made on the schematics before
 the discriminator and idac5 were drawn and has not been run again with the extracted blocks.
-These stand in signoff/pending.
+The crossings stand in signoff/pending as an open item.
 
 Only the discriminator and idac5 are drawn. The other blocks are simulated as schematics with
 estimated wire loads. Magic extracts every finger as a device, so the extracted blocks make

@@ -158,4 +158,4 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | crossings/ | the configuration of the crossings run |
 | scripts/ | the centroid check, the layout, train and model plots, the trimmed-spread budget script and the copy of model parameters into a test case |
 | tests/ | tests of the measurement code, the model, the production procedure and the centroid check; the model's typical parameters in tests/cases/ (written by scripts/model_case.py from a model bench run); the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures, crossings, train.png (scripts/plot_train.py, from the train bench of the CI run above at tt_1p20V_27C, channel with disc and idac5 extracted) the two layouts' PNGs (scripts/plot_layout.py, from the GDS of the same commit), and pulses.png, s_curves.png and thresholds.png (`make model-pictures`, model bench at tt_1p20V_27C) |
+| doc/ | datasheet, design review, design failures, crossings, train.png (scripts/plot_train.py, from the train bench of the CI run of cd623b6 at tt_1p20V_27C, channel with disc and idac5 extracted) the two layouts' PNGs (scripts/plot_layout.py, from the GDS of the same commit), and pulses.png, s_curves.png and thresholds.png (`make model-pictures`, model bench at tt_1p20V_27C) |
