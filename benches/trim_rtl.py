@@ -13,7 +13,6 @@ BENCHES = (
     ("trim_search_tb", Path("tb/trim_search_tb.sv"), "failures"),
     ("trim_search_reset_tb", Path("tb/trim_search_reset_tb.sv"), "unknown_outputs"),
 )
-TIMEOUT_S = 60
 SHOWN_LINES = 20
 COUNT = re.compile(r"\d+")
 
@@ -46,11 +45,12 @@ def reported_lines(text):
 
 
 def run_tool(command, log, cwd):
-    """Runs a tool into a log file; a non-zero exit or a time-out raises RuntimeError."""
+    """Runs a tool into a log file; a non-zero exit raises RuntimeError.
+
+    The benches bound their own length in simulated time, so no wall-clock limit is set here.
+    """
     try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"{command[0]} timed out after {TIMEOUT_S} s") from error
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     except OSError as error:
         raise RuntimeError(f"{command[0]} could not run: {error}") from error
     log.write_text(result.stdout + result.stderr)

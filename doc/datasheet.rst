@@ -27,7 +27,9 @@ only, with mismatch) and the other blocks are schematics with estimated wire loa
 *Schematic* figures are from the schematics alone, with the commit named. *Model* figures are
 from the Python model in model/, whose parameters the model bench takes from block runs at
 the same corner. Unless a table names another run, extracted figures are from the run of
-`.ci/run` that the README names, and model figures from the model bench in the same run.
+`.ci/run` that the README names, and model figures from the model bench in the same run. The
+trim logic's figures come from the Icarus benches and the OpenROAD flow of that run, not from
+any simulation of the channel.
 
 Pins
 ----
