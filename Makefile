@@ -5,6 +5,11 @@ BLOCKS := disc idac5
 CONFIGS := $(BLOCKS:%=signoff/%.toml) $(CONFIG)
 TYPICAL := tt_1p20V_27C
 
+# one thread for numpy's linear algebra in every script and bench: the threads of a parallel
+# BLAS spin while they wait, and took pytest from 10 s to 360 s of CPU on eight cores
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all rtl layout centroid pictures model-pictures deps test signoff check demo crossings clean
 
 all: rtl layout

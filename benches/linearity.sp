@@ -7,12 +7,12 @@ rvref vref_src vref 100
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* 10 fc at 2 us, 100 fc at 5 us, each 30 ns up and 80 ns down
+* 10 fc at 0.5 us, 100 fc at 3.5 us, each 30 ns up and 80 ns down
 * the csa's dc feedback leaves a tail of about 0.8 us after each pulse, hence the wide spacing
 cdet qin 0 {cdet}
-iin qin 0 pwl(0 0 2u 0 2.03u 181.8n 2.11u 0 5u 0 5.03u 1.818u 5.11u 0)
+iin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0 3.5u 0 3.53u 1.818u 3.61u 0)
 
-xdut vdd 0 qin vref high low high low low low low low low high low shout hit channel
+xdut vdd 0 qin vref high high high high high low low low low high low shout hit channel
 .include ../spice/channel.sp
 .include ../spice/shaper.sp
 .include ../spice/threshold.sp
@@ -21,14 +21,14 @@ chit hit 0 20f
 
 .control
 save shout xdut.csaout
-tran 1n 5.6u
+tran 2n 4.1u
 
-meas tran base10 avg v(shout) from=1.8u to=2u
-meas tran bottom10 min v(shout) from=2u to=2.5u
-meas tran base100 avg v(shout) from=4.8u to=5u
-meas tran bottom100 min v(shout) from=5u to=5.5u
-meas tran csa_base avg v(xdut.csaout) from=4.8u to=5u
-meas tran csa_top max v(xdut.csaout) from=5u to=5.5u
+meas tran base10 avg v(shout) from=0.3u to=0.5u
+meas tran bottom10 min v(shout) from=0.5u to=1u
+meas tran base100 avg v(shout) from=3.3u to=3.5u
+meas tran bottom100 min v(shout) from=3.5u to=4u
+meas tran csa_base avg v(xdut.csaout) from=3.3u to=3.5u
+meas tran csa_top max v(xdut.csaout) from=3.5u to=4u
 
 let peak10_mv = (base10 - bottom10)*1e3
 let peak100_mv = (base100 - bottom100)*1e3

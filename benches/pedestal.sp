@@ -61,7 +61,7 @@ xwrstb rstb vss cparasitic c=15f
 
 .control
 save shout qin csaout
-tran 1n 2.6u
+tran 2n 2.6u
 
 * rest state
 let across = v(qin) - v(csaout)

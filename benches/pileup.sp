@@ -20,7 +20,7 @@ chit hit 0 20f
 
 .control
 save xdut.csaout hit
-tran 1n 4u
+tran 2n 4u
 meas tran before1 avg v(xdut.csaout) from=0.9u to=1u
 meas tran before4 avg v(xdut.csaout) from=3.9u to=4u
 let pileup_mv = abs(before4 - before1)*1e3

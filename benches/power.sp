@@ -1,4 +1,4 @@
-channel power at rest, from a transient
+channel power at rest from vdd and vref, from a transient
 
 vdd vdd 0 {vdd}
 vref vref_src 0 0.6
@@ -17,10 +17,13 @@ chit hit 0 20f
 
 .csparam supply={vdd}
 .control
-save i(vdd)
+save i(vdd) i(vref)
 tran 5n 3u
 meas tran supply_current avg i(vdd) from=2u to=3u
-let p_mw = -supply_current*supply*1e3
-print p_mw
+meas tran reference_current avg i(vref) from=2u to=3u
+let p_vdd_mw = -supply_current*supply*1e3
+let p_vref_mw = -reference_current*0.6*1e3
+let p_mw = p_vdd_mw + p_vref_mw
+print p_vdd_mw p_vref_mw p_mw
 .endc
 .end

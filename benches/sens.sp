@@ -8,9 +8,9 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 cdet qin 0 {cdet}
-iin qin 0 pwl(0 0 2u 0 2.03u 181.8n 2.11u 0)
+iin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0)
 
-xdut vdd 0 qin vref high low high low low low low low low high low shout hit channel
+xdut vdd 0 qin vref high high high high high low low low low high low shout hit channel
 .include ../spice/channel.sp
 .include ../spice/shaper.sp
 .include ../spice/threshold.sp
@@ -19,9 +19,9 @@ chit hit 0 20f
 
 .control
 save shout
-tran 1n 2.6u
-meas tran baseline avg v(shout) from=1.8u to=2u
-meas tran bottom min v(shout) from=2u to=2.5u
+tran 2n 1.1u
+meas tran baseline avg v(shout) from=0.3u to=0.5u
+meas tran bottom min v(shout) from=0.5u to=1u
 let mv_per_fc = (baseline - bottom)*1e3/10
 print mv_per_fc
 .endc

@@ -1,6 +1,6 @@
 hit train after the trim search, threshold code 1
 
-.param tstart=7.2u
+.param tstart=8.0u
 .param spacing=1u
 .param cdet=20p
 
@@ -11,9 +11,9 @@ vref vref_src 0 0.6
 rvref vref_src vref 100
 vclk clk_src 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 rclk clk_src clk 100
-vrstn rstn_src 0 pwl(0 0 200n 0 202n {vdd})
+vrstn rstn_src 0 pwl(0 0 100n 0 102n {vdd})
 rrstn rstn_src rstn 100
-vstart start_src 0 pwl(0 0 300n 0 302n {vdd} 700n {vdd} 702n 0)
+vstart start_src 0 pwl(0 0 120n 0 122n {vdd} 520n {vdd} 522n 0)
 rstart start_src start 100
 vcode1 code_one 0 {vdd}
 
@@ -42,12 +42,14 @@ chitload hit 0 20f
 
 .csparam supply={vdd}
 .control
+* ngspice drops trtol to 1 with XSPICE devices present unless told otherwise
+set xtrtol=7
 save hit done shout trim4 trim3 trim2 trim1 trim0
-tran 4n 12.2u
+tran 4n 13u 0 10n
 wrdata hits.txt v(hit) v(done) v(shout)
 let done_level = v(done)/supply
 meas tran t_done when done_level=0.5 rise=1
 let trim_code = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/supply
-meas tran trim_found find trim_code at=7.1u
+meas tran trim_found find trim_code at=7.9u
 .endc
 .end

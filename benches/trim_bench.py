@@ -17,13 +17,13 @@ except ImportError:
 SEARCH_TEMP = 27.0
 TAU_SHAPER = 50e-9
 RAMP_MV_PER_US = 5.0
-# done rises on the clock edge at 6.35 us and the search takes its last sample of hit 500 ns
+# done rises on the clock edge at 7.35 us and the search takes its last sample of hit 700 ns
 # before; the noise covers that sample and has faded out before done
-DONE_TIME = 6.354e-6
+DONE_TIME = 7.354e-6
 NOISE_START = 0.2e-6
-NOISE_QUIET_FROM = 5.86e-6
+NOISE_QUIET_FROM = 6.66e-6
 NOISE_FADE = 300e-9
-SEARCH_RAMP_START = 7.2e-6
+SEARCH_RAMP_START = 8.0e-6
 BASELINE_WINDOW = 400e-9
 # the untrimmed trip lies near 6 fC, and a slow ramp to it would pile enough charge on Cf to
 # push csaout out of its range at the fast corner; the figure is read from shout at the trip,
@@ -31,7 +31,14 @@ BASELINE_WINDOW = 400e-9
 UNTRIMMED_RAMP_MV_PER_US = 20.0
 
 OPTIONS = ".options reltol=1e-4 method=gear"
+# every deck after the first starts Newton from the first deck's checked operating point
+FOLLOWER_OPTIONS = ".options noopiter=0"
+# largest distance of a small-signal run's operating point from the transient's settled level
+OPERATING_POINT_TOLERANCE = 10e-3
+OPERATING_POINT_NODES = (("csaout", "v(xdut.csaout)"), ("shout", "v(shout)"))
 RETRY_OPTIONS = (".options gmin=1e-11", ".options gmin=1e-11 rshunt=1e12")
+TRAN_LINE = re.compile(r"^tran (\d+(?:\.\d+)?)n (\S+)(?: 0 (\d+(?:\.\d+)?)n)?", re.M)
+NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 CHANNEL = """\
@@ -48,6 +55,18 @@ rvdd vdd_src vdd 0.5
 vref vref_src 0 0.6
 rvref vref_src vref 100
 """
+
+
+# ngspice drops trtol from 7 to 1 in any circuit with an XSPICE device, unless xtrtol sets it
+COSIMULATION_TOLERANCE = "set xtrtol=7\n"
+
+
+def shorter_steps(match, factor):
+    """A 'tran STEPn STOP [0 MAXn]' line with its step and largest step divided by factor."""
+    line = f"tran {float(match.group(1)) / factor:g}n {match.group(2)}"
+    if match.group(3):
+        line += f" 0 {float(match.group(3)) / factor:g}n"
+    return line
 
 
 def stop_at_trip(ramp_start, vdd):
@@ -71,6 +90,54 @@ def parse_figures(text, unique=False):
                 raise ValueError(f"{name} printed twice")
             figures[name] = float(match.group(2))
     return figures
+
+
+def operating_point_lines(nodes):
+    """Control lines that print op_NAME for each (name, vector) pair from a plain operating point."""
+    lines = ["op"]
+    for name, vector in nodes:
+        lines += [f"let op_{name} = {vector}", f"print op_{name}"]
+    return "\n".join(lines) + "\n"
+
+
+def check_operating_point(run, figures, names, tolerance=OPERATING_POINT_TOLERANCE):
+    """Fail when a node's op_NAME lies more than tolerance from its settled transient level tran_NAME.
+
+    A small-signal analysis solves its own operating point, and a plain Newton solve can leave
+    the csa in its power-up state, where every small-signal figure would be wrong.
+    """
+    for name in names:
+        try:
+            point, settled = figures[f"op_{name}"], figures[f"tran_{name}"]
+        except KeyError as error:
+            raise RuntimeError(f"{run}: {error.args[0]} was not printed") from error
+        if not (math.isfinite(point) and math.isfinite(settled)) or abs(point - settled) > tolerance:
+            raise RuntimeError(f"{run}: operating point of {name} at {point:.4g} V, "
+                               f"the transient settles at {settled:.4g} V")
+
+
+def nodeset_name(temp):
+    return f"operating_point_{temp:g}c.nodeset"
+
+
+def write_nodeset(source, target):
+    """Turn the '.ic v(node) = value' lines that wrnodev writes into .nodeset lines."""
+    try:
+        lines = Path(source).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{source}: {error}") from error
+    nodesets = []
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_VOLTAGE.match(line)
+        if not match:
+            raise ValueError(f"{source}: cannot read '{line}'")
+        nodesets.append(f".nodeset v({match.group(1)})={float(match.group(2)):.9g}")
+    if not nodesets:
+        raise ValueError(f"{source}: no node voltages")
+    Path(target).write_text("\n".join(nodesets) + "\n")
+    return len(nodesets)
 
 
 def code_sources(prefix, code, vdd):
@@ -189,23 +256,29 @@ class Sample:
             lines.append(f"osdi {osdi / (model + '.osdi')}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, title, temp, body, control, detector="vdetector detector_return 0 0"):
+    def deck(self, title, temp, body, control, detector="vdetector detector_return 0 0", follower=True):
         # the header's own .temp is overridden by the later line, because the trim runs at 27 C
-        return "\n".join([
-            title,
-            f".include {self.header}",
-            f".temp {temp}",
-            f".include {self.netlist}",
-            f".param vdd={self.vdd}",
-            OPTIONS,
-            CHANNEL.format(root=self.root, vdd=self.vdd, detector=detector),
-            body,
-            ".control",
-            control,
-            ".endc",
-            ".end",
-            "",
-        ])
+        lines = [title, f".include {self.header}", f".temp {temp}", f".include {self.netlist}",
+                 f".param vdd={self.vdd}", OPTIONS]
+        if follower:
+            lines += [FOLLOWER_OPTIONS, f".include {self.folder / nodeset_name(temp)}"]
+        return "\n".join(lines + [CHANNEL.format(root=self.root, vdd=self.vdd, detector=detector), body,
+                                  ".control", control, ".endc", ".end", ""])
+
+    def operating_point(self, temp, trim=16):
+        """The sample's operating point at code 31, solved by gmin stepping, as nodesets for later decks.
+
+        A plain Newton solve from zero can end in the csa's power-up state, and gmin stepping
+        takes about 2000 iterations, so it is solved once at each temperature and every later
+        deck there starts from it. Newton converges from it in a few iterations at the same
+        codes; at other codes it may not, and ngspice then falls back to gmin stepping.
+        """
+        name = f"operating_point_{temp:g}c"
+        self.run(name, self.deck(
+            f"operating point at threshold code 31, trim {trim} and {temp} c", temp,
+            code_sources("thr", 31, self.vdd) + "\n" + code_sources("trim", trim, self.vdd) + "\nvrst rst_en 0 0\n",
+            f"op\nwrnodev {name}.nodes\n", follower=False))
+        write_nodeset(self.folder / f"{name}.nodes", self.folder / nodeset_name(temp))
 
     def logic_subcircuit(self):
         # the co-simulated logic is named from the project root, as in the plain decks
@@ -225,9 +298,7 @@ class Sample:
             # attempt keeps its own log
             (self.folder / f"{name}.log").rename(self.folder / f"{name}.attempt{attempt}.log")
             retry = text.replace(OPTIONS, OPTIONS + "\n" + options)
-            retry = re.sub(r"^tran (\d+(?:\.\d+)?)n ",
-                           lambda match: f"tran {float(match.group(1)) / (2 * attempt):g}n ",
-                           retry, flags=re.M)
+            retry = TRAN_LINE.sub(lambda match: shorter_steps(match, 2 * attempt), retry)
             result = self.simulate(name, retry)
         # a d_cosim that cannot load its logic only prints a line and simulates on
         failed = re.search(r"^\s*Error|Unable to open|cannot open file|Timestep too small",
@@ -245,27 +316,34 @@ class Sample:
         return result
 
     def gain(self, name, temp, trim, noise):
-        """Peak gain for 10 fC at threshold code 6, with the noise at shout where asked."""
-        control = ("tran 1n 1.2u\n"
-                   "meas tran baseline avg v(shout) from=0.3u to=0.5u\n"
-                   "meas tran bottom min v(shout) from=0.5u to=1.2u\n"
-                   "let sens_mv_per_fc = (baseline-bottom)*1e3/10\nprint sens_mv_per_fc\n")
+        """Peak gain for 10 fC at threshold code 31, with the noise at shout where asked.
+
+        At a lower code the discriminator fires during the pulse, and its edge kicks shout.
+        """
+        control = ("tran 2n 0.6u\n"
+                   "meas tran tran_shout avg v(shout) from=0.1u to=0.3u\n"
+                   "meas tran tran_csaout avg v(xdut.csaout) from=0.1u to=0.3u\n"
+                   "meas tran bottom min v(shout) from=0.3u to=0.6u\n"
+                   "let sens_mv_per_fc = (tran_shout-bottom)*1e3/10\nprint sens_mv_per_fc\n")
         if noise:
-            control += ("noise v(shout) vdetector dec 20 1k 1g\n"
+            control += (operating_point_lines(OPERATING_POINT_NODES)
+                        + "noise v(shout) vdetector dec 20 1k 1g\n"
                         f"setplot noise1\nwrdata {name}_noise.txt onoise_spectrum\n"
                         "setplot noise2\nlet vnoise_rms = onoise_total\nprint vnoise_rms\n"
                         "ac dec 20 1k 1g\nlet transfer = mag(v(shout))\n"
                         f"wrdata {name}_transfer.txt transfer\n")
-        return self.run(name, self.deck(
+        figures = self.run(name, self.deck(
             f"gain for 10 fc at {temp} c", temp,
-            code_sources("thr", 6, self.vdd) + "\n" + code_sources("trim", trim, self.vdd)
-            + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.5u 0 0.53u 181.8n 0.61u 0)\n",
+            code_sources("thr", 31, self.vdd) + "\n" + code_sources("trim", trim, self.vdd)
+            + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.3u 0 0.33u 181.8n 0.41u 0)\n",
             control, detector="vdetector detector_return 0 dc 0 ac 1"))
+        if noise:
+            check_operating_point(name, figures, [node for node, _ in OPERATING_POINT_NODES])
+        return figures
 
     def trip(self, name, temp, threshold, trim, offset_fc, sensitivity_mv_per_fc, stop, after="",
-             rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None):
-        """Threshold in fC at fixed codes, by a ramp from offset_fc that starts at 2 us."""
-        ramp_start = 2e-6
+             rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None, ramp_start=2e-6):
+        """Threshold in fC at fixed codes, by a ramp from offset_fc, with the baseline just before."""
         ramp = ramp_current(ramp_start, offset_fc, sensitivity_mv_per_fc * 1e-3, stop, rate_mv_per_us)
         trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
         figures = self.run(name, self.deck(
@@ -274,15 +352,15 @@ class Sample:
             + code_sources("trim", trim, self.vdd)
             + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n" + trip_element,
             trip_command + f"save shout hit trip xdut.vthr\ntran 5n {stop}\ndelete all\n"
-            "meas tran baseline avg v(shout) from=1.5u to=2u\n"
+            f"meas tran baseline avg v(shout) from={ramp_start - 0.5e-6:.6e} to={ramp_start:.6e}\n"
             f"wrdata {name}.txt v(shout) v(hit)\n" + after))
         time, shout, hit = read_waves(self.folder / f"{name}.txt")
         charge = trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
                              sensitivity_mv_per_fc)
         return charge, figures
 
-    def probe(self):
-        gain = self.gain("gain", SEARCH_TEMP, 16, noise=True)
+    def probe(self, gain):
+        """Threshold at code 1 with the trim at its centre, from the trip at code 6 less five steps."""
         code6, figures = self.trip(
             "probe", SEARCH_TEMP, 6, 16, 3.5, gain["sens_mv_per_fc"], 3.8e-6,
             "meas tran vthr_code1 avg v(xdut.vthr) from=0.9u to=1.2u\n"
@@ -291,7 +369,7 @@ class Sample:
             threshold_sources=code_sequence_sources("thr", ((0.0, 6), (0.5e-6, 1), (1.2e-6, 6)), self.vdd))
         # five code steps of this sample, from vthr at rest at codes 1 and 6
         step_fc = (figures["vthr_code1"] - figures["vthr_code6"]) * 1e3 / gain["sens_mv_per_fc"]
-        return gain, code6 - step_fc
+        return code6 - step_fc
 
     def noise(self, gain):
         """Source in series with the detector for this sample, checked against its .noise target.
@@ -312,29 +390,40 @@ class Sample:
                 f'.model detector_noise filesource (file="{table}" amploffset=[0] amplscale=[1] '
                 "timeoffset=0 timescale=1 timerelative=false amplstep=false)")
 
-    def search(self, gain):
+    def search(self, gain, trip=True):
+        """Trim code found by the search and, with trip, the trimmed threshold at code 1 right after.
+
+        Without trip the run ends shortly after done, because a threshold measured at another
+        temperature needs only the code.
+        """
         sensitivity = gain["sens_mv_per_fc"] * 1e-3
         noise = self.noise(gain)
-        ramp_start = SEARCH_RAMP_START
-        stop = ramp_start + 2e-6
-        ramp = ramp_current(ramp_start, 0.0, sensitivity, stop)
-        trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
+        if trip:
+            ramp_start = SEARCH_RAMP_START
+            stop = ramp_start + 2e-6
+            trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
+            ramp = f"iramp qin 0 {ramp_current(ramp_start, 0.0, sensitivity, stop)}\n" + trip_element
+            code_at = ramp_start - 50e-9
+        else:
+            stop = DONE_TIME + 100e-9
+            ramp, trip_command = "", ""
+            code_at = stop - 20e-9
         figures = self.run("search", self.deck(
             "trim search then the trimmed trip at code 1", SEARCH_TEMP,
             "vcode1 code_one 0 {vdd}\n"
             "vclk clk_src 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)\nrclk clk_src clk 100\n"
-            "vrstn rstn_src 0 pwl(0 0 200n 0 202n {vdd})\nrrstn rstn_src rstn 100\n"
-            "vstart start_src 0 pwl(0 0 300n 0 302n {vdd} 700n {vdd} 702n 0)\nrstart start_src start 100\n"
+            "vrstn rstn_src 0 pwl(0 0 100n 0 102n {vdd})\nrrstn rstn_src rstn 100\n"
+            "vstart start_src 0 pwl(0 0 120n 0 122n {vdd} 520n {vdd} 522n 0)\nrstart start_src start 100\n"
             "xlogic vdd clk rstn start hit 0 0 0 0 code_one thr4 thr3 thr2 thr1 thr0 "
             "trim4 trim3 trim2 trim1 trim0 rst_en done trim_logic\n"
-            + self.logic_subcircuit() + "\nchitload hit 0 20f\n"
-            f"iramp qin 0 {ramp}\n" + trip_element,
-            trip_command + "save shout hit xdut.rst trip done trim0 trim1 trim2 trim3 trim4\n"
-            f"tran 5n {stop}\ndelete all\n"
+            + self.logic_subcircuit() + "\nchitload hit 0 20f\n" + ramp,
+            COSIMULATION_TOLERANCE + trip_command
+            + "save shout hit xdut.rst trip done trim0 trim1 trim2 trim3 trim4\n"
+            f"tran 5n {stop:.6e} 0 10n\ndelete all\n"
             f"let done_level = v(done)/{self.vdd}\n"
             "meas tran t_done when done_level=0.5 rise=1\n"
             f"let trim_level = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/{self.vdd}\n"
-            f"meas tran trim_code find trim_level at={ramp_start - 50e-9}\n"
+            f"meas tran trim_code find trim_level at={code_at:.6e}\n"
             "wrdata search.txt v(shout) v(hit) v(xdut.rst)\n",
             detector=noise))
         # an extra or a lost clock edge moves done, and the noise would then miss hit samples
@@ -342,6 +431,8 @@ class Sample:
         if abs(t_done - DONE_TIME) > 50e-9:
             raise RuntimeError(f"search: done at {t_done:.4g} s instead of {DONE_TIME:.4g} s")
         code = int(round(figures["trim_code"]))
+        if not trip:
+            return code, None
         time, shout, hit, reset = read_waves(self.folder / "search.txt", 3)
         baseline = quiet_baseline(time, shout, hit, reset, t_done, ramp_start - BASELINE_WINDOW,
                                   ramp_start, self.vdd)
@@ -349,17 +440,23 @@ class Sample:
         return code, trimmed
 
     def measure(self, code):
+        self.operating_point(self.temp, code)
         gain = self.gain("hot_gain", self.temp, code, noise=False)
-        charge, _ = self.trip("measure", self.temp, 1, code, 0.0, gain["sens_mv_per_fc"], 4.5e-6)
+        charge, _ = self.trip("measure", self.temp, 1, code, 0.0, gain["sens_mv_per_fc"], 3.5e-6,
+                              ramp_start=1e-6)
         return charge
 
 
 def main():
     try:
         sample = Sample(os.environ)
-        gain, untrimmed = sample.probe()
-        code, trimmed = sample.search(gain)
-        if abs(sample.temp - SEARCH_TEMP) > 0.01:
+        at_search_temp = abs(sample.temp - SEARCH_TEMP) < 0.01
+        sample.operating_point(SEARCH_TEMP)
+        gain = sample.gain("gain", SEARCH_TEMP, 16, noise=True)
+        # the threshold before trim is a figure of the search temperature alone
+        untrimmed = sample.probe(gain) if at_search_temp else None
+        code, trimmed = sample.search(gain, trip=at_search_temp)
+        if not at_search_temp:
             trimmed = sample.measure(code)
     except (KeyError, ValueError, RuntimeError, OSError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
@@ -367,7 +464,8 @@ def main():
     print(f"sens_mv_per_fc = {gain['sens_mv_per_fc']:.5g}")
     print(f"trim_code = {code}")
     print(f"thr_fc = {trimmed:.5g}")
-    print(f"untrimmed_fc = {untrimmed:.5g}")
+    if untrimmed is not None:
+        print(f"untrimmed_fc = {untrimmed:.5g}")
     return 0
 
 

@@ -10,7 +10,8 @@ alogic [dclk drstn dstart dhit dc4 dc3 dc2 dc1 dc0] [dt4 dt3 dt2 dt1 dt0 dr4 dr3
 * reset state while rstn is low
 * the co-simulated logic's outputs are still 0 in the operating point, which would set threshold
 * code 0 and trim 0 there, so the high bits are forced while rstn is low, as the logic's own
-* asynchronous reset forces them (threshold 31, trim 16, reset disabled)
+* asynchronous reset forces them (threshold 31, trim 16, reset disabled); a test holds these
+* levels to the rtl's reset values
 areset drstn dreset inverter
 .model inverter d_inverter rise_delay=100p fall_delay=100p
 aforce4 [dt4 dreset] ft4 force_high

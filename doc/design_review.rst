@@ -277,3 +277,139 @@ review before they were built.
      - The bench drives directed steps of exactly four and exactly five high samples and checks
        the bit kept, besides its seeded noisy channels.
      - trim_logic_bench; fault trim_majority_four
+
+Benches, model and logic
+------------------------
+
+A later review read the benches, the model, the production procedure, the trim logic and the
+netlists of commit ca653a8, and ran some of them. Figures marked before are from the CI run of
+ca653a8 (the same circuits as f881174), and figures marked after from the CI run that the
+README names, unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6.1
+     - The sensitivity, noise and linearity benches set threshold code 5, so the discriminator
+       fired during the 10 fC and 100 fC pulses and its edge kicked shout by about 0.5 mV, 1.7 %
+       of the 10 fC peak. The trim bench read its gain at code 6 with the same kick.
+     - figures carry a kick
+     - Every bench that reads a gain sets code 31. At tt_1p20V_27C the sensitivity moved from
+       2.91 to @SENS_TT@ mV/fC and the linearity error at 20 / 30 pF from 1.33 / 1.29 % to
+       @LIN_TT@ %; the other corners are in the closing table of the README's run.
+     - sensitivity, enc, linearity rows; trim bench
+   * - R6.2
+     - The noise deck's .noise and the small-signal runs of the trim and model benches solved
+       their own operating points unchecked, and a plain Newton solve can leave the csa in its
+       power-up state.
+     - a wrong figure would pass
+     - Each run prints its operating point's csaout and shout and fails when either lies more
+       than 10 mV from the transient's settled level at the same codes. The noise deck then
+       prints no ENC. A copy of the deck with the bound set to 0.01 uV printed the error and no
+       ENC (run once by hand, not in CI).
+     - enc row, trim and model benches; tests of check_operating_point and of the model bench's
+       front-end check
+   * - R6.3
+     - The model's leak limit was fitted from the tail of the pulse run whose peaks model_peak
+       compares; a linear leak moved the 80 fC peak by -2.7 %.
+     - the row judged its own calibration
+     - The limit is fitted to a DC sweep of the current drawn from the input on the real front
+       end, up to the 80 fC pulse's step. The pulse run gives the model only its pedestal.
+     - model_peak row; tests of the leak fit
+   * - R6.4
+     - The shaper fit was degenerate: (A, tau1, tau2) and (A tau1 / tau2, tau2, tau1) give the
+       same transfer, and the test recovered a CR-RC only from its start point.
+     - the peak agreement rested on where the fit stopped
+     - The fit works on the quadratic's coefficients and a real third pole, which any order of
+       the poles gives alike, and is tested from four starts including the swapped one. The
+       fix exposed a 15 % gain drop of the csa in the shaping band (doc/failures.rst).
+     - model_peak row; shaper fit tests
+   * - R6.5
+     - production/trim.py printed a pass limit of -1.372 fC and a loss of 196.6 % at code 31,
+       failed every channel at code 8, and ended in a traceback for a negative seed. A test
+       required all 16 channels of a model chip to pass.
+     - the tester's program accepts settings that cannot work
+     - A code whose calibration error alone fills the 0.5 fC window (code 9 and up) is refused
+       with exit status 2, a measured limit that is not positive likewise, the loss is
+       computed only for a positive limit, and a negative seed is refused. The chip test
+       bounds the pass count by the binomial spread of the model's expected yield.
+     - tests of the production procedure
+   * - R6.6
+     - The DNL bench's failing test passed on any error in the log.
+     - a broken deck passes
+     - The test asserts the failed measure itself, and a deck with a missing include or cell
+       must fail before the sweep.
+     - tests/test_block_benches.py
+   * - R6.7
+     - The power row left out vref's draw, about 14 uA at 0.6 V.
+     - understated power
+     - The power bench adds vref's power. At tt_1p20V_27C the row reads @POWER_TT@ mW against
+       0.826 mW.
+     - power row
+   * - R6.8
+     - SETTLE was 2, but the synchroniser takes one of those clocks, so the first counted sample
+       was hit 100 ns after the threshold dropped from code 3 to 0. vthr settles with about
+       54 ns at tt and 65 ns at ss_1p08V_85C, not the 38 ns of the filter alone, so that
+       sample saw the threshold 1.1 to 1.7 mV (two to three trim LSBs) from its final value.
+     - biases the search low
+     - SETTLE is 4, so the first counted sample is taken 300 ns after the step, 0.03 mV from
+       the final value at tt and 0.05 mV at ss_1p08V_85C. The search now takes 73 clocks. The
+       RTL's constants are sized to their counters, and Verilator -Wall --lint-only is clean.
+       The budget script's searches (five noise seeds on each of six samples) ended
+       @BIAS_BEFORE@ and @BIAS_AFTER@ codes from the best code on average, before and after.
+     - trim_logic_bench and trim rows; trimmed-spread budget in the datasheet
+   * - R6.9
+     - The co-simulation deck repeated the RTL's reset values (threshold 31, trim 16) in its
+       force gates, so a change of the RTL's reset would go unnoticed.
+     - the operating point could disagree with the logic
+     - A test simulates trim_search under reset in Icarus and compares each output with the
+       level that the bridge forces, and is run against a copy of the RTL with another quiet
+       code and trim centre, and against a bridge missing one gate.
+     - tests/test_logic_reset.py
+   * - R6.10
+     - The netlists argued routine sizes, retold history and carried stale numbers (0.1 uA,
+       0.12 V, 1/20, 1 uA); the datasheet repeated figures; production/trim.py opened with a
+       30-line summary; benches/model_bench.py mixed decks, fits and figures in 456 lines.
+     - style
+     - Comments kept for labels and hazards, numbers measured again at tt (xmsu2 0.29 uA,
+       xpload's saturation voltage 0.18 V, xnfd 50 nA, the feedback reference 1.2 uA),
+       instances numbered in order, history left in doc/failures.rst. The datasheet gives each
+       figure once. The model bench is split into decks, fits, groups and the comparison.
+     - comparison of the stripped netlists before and after; power and sensitivity unchanged
+   * - R6.11
+     - Under 20 ns of walk is out of reach for leading-edge timing at code 1: an ideal 50 ns
+       CR-RC on the 30/80 ns pulse gives 22.6 ns at 1 fC.
+     - stretch row out of reach
+     - The row stays printed. The model bench prints the walk of an ideal comparator at the
+       model's trimmed mean threshold, and the datasheet gives the discriminator's share at
+       each corner.
+     - time_walk row; model bench's walk_floor_ns; test against a direct CR-RC convolution
+
+CI time
+~~~~~~~
+
+The CI run of ca653a8 took 12,341 s of user CPU, 11,315 s on two cores, of which the trim
+bench's 80 runs took about 8,000 s. The run that the README names took @CPU_AFTER@ s, with no
+row, corner, sample or seed dropped. The costs that were cut, each measured on one deck at
+tt_1p20V_27C:
+
+- Operating points. Gmin stepping from zero took about 2000 iterations (4 s) in every deck. The
+  trim and model benches solve one per sample and start the other decks from it, and each gmin
+  step stops after 20 iterations.
+- Largest steps. The gain, sensitivity, noise, linearity, pedestal and pile-up decks ran with a
+  largest step of 1 ns; 2 ns moves their figures by less than 0.02 % (linearity by up to 0.013
+  points). The search runs at 10 ns between the clock's breakpoints.
+- Windows. The sensitivity, noise and linearity pulses start at 0.5 us in place of 2 us, with
+  the same figures to the last printed digit at tt. Runs at another temperature than the
+  search's end at done, and the untrimmed threshold is measured at 27 C only, where its rows
+  are.
+- Co-simulation. ngspice lowers trtol to 1 in a circuit with an XSPICE device; the search,
+  train and walk set xtrtol to 7.
+- The search's noise record uses 20 ns samples up to 17 MHz, in place of 10 ns up to 35 MHz,
+  with the same rms at shout.

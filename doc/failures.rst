@@ -303,9 +303,39 @@ Operating points of single samples
 
 Gain read at a low threshold code
    The gain for 10 fC came out 4 % higher at threshold code 1 than at code 6, because the
-   discriminator then fires early on the rising edge and its kickback reaches shout. The trim
-   bench reads the gain at code 6, where the discriminator fires late on the edge as in the
-   sensitivity bench at code 5, and the kickback is left for the discriminator's next revision.
+   discriminator then fires early on the rising edge and its kickback reaches shout. At code 6
+   it still fired late on the edge, and the sensitivity, noise and linearity benches at code 5
+   carried the same kick. Every bench that reads a gain now sets code 31, where the
+   discriminator never fires. At tt_1p20V_27C this moved the trim bench's gain by -0.6 % and
+   the linearity error at 20 pF from 1.33 % to 1.92 %.
+
+Operating point solved again in every deck
+   Gmin stepping from zero took about 2000 Newton iterations in every operating point, about
+   4 s at tt_1p20V_27C, and the trim bench solved eight of them for a sample at another
+   temperature. Each sample now solves one operating point by gmin stepping at code 31, writes
+   it out with wrnodev, and every later deck starts plain Newton from it as nodesets, which
+   converges in a few iterations at the same codes. At other codes Newton from the nodesets
+   failed now and then (at threshold code 6 from code 31, and at any code after a trim bit
+   changed), and ngspice falls back to gmin stepping by itself. Leaving the code nodes out of
+   the nodesets did not help at every corner. Each gmin step now gives up after 20 iterations
+   instead of 50, which reached the same solution at the four corners and at ff with 1.08 V and
+   85 C in about 60 % of the iterations. Source stepping, tried in its place, failed at
+   ss_1p08V_m40C and left the reset latch in the other state at the other corners.
+
+Smooth clock stalling the co-simulation
+   The clock's pulse source puts four breakpoints in every period, and the small steps after
+   them took about half of the trim search's time points. A clock drawn by a behavioural source
+   without breakpoints cut the search's iterations by a fifth, but the hit train at 5 pF and
+   tt_1p20V_27C then stopped with 'timestep too small' (cause unrecorded) at 1.54 us, on the
+   step before a clock edge, and one trim search stopped the same way. A step that spans an
+   edge of the logic's input appears to make the event queue reach back in time, which the
+   Icarus co-simulation cannot follow. The benches keep the pulse clock.
+
+Tolerances lowered for the co-simulated logic
+   ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device, so the decks with
+   the trim logic ran with seven times the truncation accuracy of the others. They now set
+   xtrtol to 7, which took the search's iterations down by about a fifth with the same trim
+   codes. The walk bench keeps its 1 ns step, because 2 ns moved the walk by 0.3 ns.
 
 Drawn core
 ----------
@@ -403,8 +433,29 @@ Model peak at 80 fC at ff_1p32V_m40C
    csaout's tail after 80 fC fell at a steady 34 mV/us, about 17 nA on C_q, where the
    small-signal leak (0.78 us) would carry 90 nA. The feedback device's current saturates
    for the signal polarity, so large pulses lose less before the peak. The model now limits
-   the leak by a tanh, with the limit taken from the same run's tail of csaout. The errors at
-   ff_1p32V_m40C became 0.54, 0.79 and 0.63 % when the run's data was fitted again.
+   the leak by a tanh. The limit was first taken from the tail of csaout in the same pulse run
+   whose peaks the row compares, and is now fitted to a DC sweep of the current drawn from the
+   input, 0 to 40 nA, so that the judged run gives the model nothing.
+
+Shaper fit held real poles
+   The fit of -A s tau1 / ((1 + s tau1)(1 + s tau2)(1 + s tau3)) could only find real poles,
+   and (A, tau1, tau2) and (A tau1 / tau2, tau2, tau1) gave the same transfer. The best fit
+   wants a complex pair, so the fit stopped at tau1 = tau2, and its error offset the one-pole
+   csa's gain drop in the shaping band. Fitted on identifiable parameters (the quadratic's
+   coefficients and a real third pole), the model's peaks came out 4.3 to 4.9 % above the
+   transistors' at tt_1p20V_27C, because the shaper's input network loads csaout and lowers
+   the csa's gain by about 15 % there. The shaper is now fitted to shout over the input
+   current, divided by the csa model, from 100 kHz to 10 MHz, which puts the peaks within 0.4
+   to 1.3 %.
+
+Threshold DAC read the trim DAC's operating point
+   Both DACs' unit groups held the same device objects, so the threshold units took the trim
+   DAC's gm/Id. Each DAC now has its own copies.
+
+Leak fit stopped at its start
+   With the currents in amperes the residuals, about 1e-9, were under the solver's tolerance,
+   and the limit stayed at its start value. The currents are now scaled to the largest one
+   fitted.
 
 Trim logic flow
 ---------------

@@ -23,10 +23,11 @@ PARAMETERS = {
     "leak_limit": "A",
     "tau_rise_0": "s",
     "tau_rise_per_farad": "s/F",
-    # CR-RC shaper on the OTA, with the OTA's own pole
+    # CR-RC shaper on the OTA: its two slow poles by their product (tau_shaper squared) and sum,
+    # and the OTA's own pole
     "shaper_gain": "",
-    "tau_1": "s",
-    "tau_2": "s",
+    "tau_shaper": "s",
+    "tau_sum": "s",
     "tau_3": "s",
     # noise at the input: parallel current, white and 1/f series voltage, input capacitance
     "noise_parallel": "A2/Hz",
@@ -67,8 +68,8 @@ def check_parameters(parameters):
         if not math.isfinite(value):
             raise ParameterError(f"parameter {name} is not finite")
         checked[name] = value
-    for name in ("c_q0", "a0", "tau_leak", "leak_limit", "tau_rise_0", "shaper_gain", "tau_1", "tau_2",
-                 "tau_3", "lsb_threshold", "lsb_trim"):
+    for name in ("c_q0", "a0", "tau_leak", "leak_limit", "tau_rise_0", "shaper_gain", "tau_shaper",
+                 "tau_sum", "tau_3", "lsb_threshold", "lsb_trim"):
         if checked[name] <= 0:
             raise ParameterError(f"parameter {name} must be positive")
     for name in ("noise_parallel", "noise_white", "noise_flicker", "c_input", "hysteresis",
@@ -113,13 +114,20 @@ class Channel:
         cdet = self.cdet if cdet is None else cdet
         return self.p["tau_rise_0"] + self.p["tau_rise_per_farad"] * cdet
 
+    # shaper, from csaout to shout
+    def shaper_function(self):
+        p = self.p
+        numerator = -p["shaper_gain"] * np.array([p["tau_shaper"], 0.0])
+        denominator = np.polymul([p["tau_shaper"] ** 2, p["tau_sum"], 1.0], polynomial(p["tau_3"]))
+        return numerator, denominator
+
     # current drawn from qin to shout
     def transfer_function(self, cdet=None):
         p = self.p
         cq = self.charge_capacitance(cdet)
-        numerator = -p["shaper_gain"] * p["tau_leak"] / cq * np.array([p["tau_1"], 0.0])
-        denominator = polynomial(p["tau_leak"], self.tau_rise(cdet), p["tau_1"], p["tau_2"], p["tau_3"])
-        return numerator, denominator
+        numerator, denominator = self.shaper_function()
+        return (numerator * p["tau_leak"] / cq,
+                np.polymul(denominator, polynomial(p["tau_leak"], self.tau_rise(cdet))))
 
     def response(self, frequency, cdet=None):
         numerator, denominator = self.transfer_function(cdet)
@@ -152,9 +160,8 @@ class Channel:
 
     def shout(self, time, current, cdet=None):
         """Deviation of shout from its baseline for a current drawn from qin."""
-        p = self.p
-        numerator = -p["shaper_gain"] * np.array([p["tau_1"], 0.0])
-        denominator = polynomial(self.tau_rise(cdet), p["tau_1"], p["tau_2"], p["tau_3"])
+        numerator, denominator = self.shaper_function()
+        denominator = np.polymul(denominator, polynomial(self.tau_rise(cdet)))
         _, output, _ = signal.lsim(signal.lti(numerator, denominator), self.csaout(time, current, cdet), time)
         return output
 
@@ -163,6 +170,23 @@ class Channel:
         time = np.arange(0.0, 1.5e-6, step)
         output = self.shout(time, pulse_current(time, charge, 20e-9), cdet)
         return -float(output.min())
+
+    def crossing(self, charge, threshold, cdet=None, step=0.25e-9, span=0.4e-6):
+        """Time from a pulse's start until shout first falls threshold (V) below its baseline."""
+        time = np.arange(0.0, span, step)
+        output = self.shout(time, pulse_current(time, charge, 0.0), cdet)
+        below = np.nonzero(output <= -threshold)[0]
+        if threshold <= 0 or len(below) == 0 or below[0] == 0:
+            raise ValueError(f"shout never crosses {threshold:.3g} V for {charge:.3g} C")
+        index = below[0]
+        fraction = (-threshold - output[index - 1]) / (output[index] - output[index - 1])
+        return float(time[index - 1] + fraction * step)
+
+    def walk(self, threshold_fc, small_fc=5.0, large_fc=80.0, cdet=None):
+        """Time walk in s of an ideal comparator at threshold_fc between two charges."""
+        threshold = threshold_fc * self.sensitivity(cdet)
+        return (self.crossing(small_fc * 1e-15, threshold, cdet)
+                - self.crossing(large_fc * 1e-15, threshold, cdet))
 
     def sensitivity(self, cdet=None):
         """Shaped peak in V per fC."""

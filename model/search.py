@@ -8,6 +8,10 @@ from model.channel import TRIM_BITS, TRIM_CENTRE
 
 SAMPLES = 8
 MAJORITY = 5
+# hit is sampled twice between the end of the preset and the first counted sample (the settle
+# wait of four clocks less the synchroniser's two), and a sample that fires stays high through
+# the hysteresis
+UNCOUNTED = 2
 
 
 def majority(hits, needed=MAJORITY):
@@ -74,8 +78,8 @@ class Population:
         trim = np.zeros(self.count, dtype=int)
         for bit in reversed(range(TRIM_BITS)):
             trial = trim | (1 << bit)
-            noise = self.rng.normal(0.0, noise_rms, (self.count, SAMPLES))
-            hits = comparator_samples(self.threshold(0, trial), noise, hysteresis)
+            noise = self.rng.normal(0.0, noise_rms, (self.count, UNCOUNTED + SAMPLES))
+            hits = comparator_samples(self.threshold(0, trial), noise, hysteresis)[:, UNCOUNTED:]
             # a channel that fires at the trial code sits above its baseline and keeps the bit
             trim = np.where(majority(hits), trial, trim)
         return trim

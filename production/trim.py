@@ -1,55 +1,43 @@
-"""Production trim of a Mamro chip and the tester's pass limit on the trimmed thresholds.
-
-Each channel passes when its threshold T at the operating code lies within the pass limit L of
-the chip's mean threshold m. L is the specification's window W of 0.5 fC, narrowed by a guard
-band g for the tester's own measurement error:
-
-    L = W - g
-    g = k * sigma_meas
-    sigma_meas = sqrt(sigma_point^2 + sigma_cal^2)
-    sigma_cal = c * m0
-    sigma_point = max over T in [m0 - W, m0 + W] of sqrt((F^-1)[T, T])
-    F = N / s^2 * sum over q_k of w(z_k) * [[1, z_k], [z_k, z_k^2]],  z_k = (q_k - T) / s
-    w(z) = phi(z)^2 / (Phi(z) * (1 - Phi(z)))
-
-The figures are these. N is the number of injections at each test charge q_k, s the S-curve
-width (the median of the widths fitted on the chip), m0 the median of the chip's thresholds, c
-the calibration error of the injected charge (relative, one sigma, for each channel's injection
-path) and k the guard band in sigmas. The mean m is taken over the channels within L of it,
-starting from m0 and repeating until that set stops changing, so that one far channel cannot
-pull the mean and fail its neighbours. phi and Phi are the standard normal density and
-distribution. sigma_point is the Cramer-Rao bound on the 50 % point of the probit fit, which
-fits the 50 % point and the width together, and it is taken where it is largest within the
-window.
-
-The expected yield loss is the share of good channels, those within W of the mean, that the
-guard band rejects:
-
-    loss = mean over good x_i of (Phi((-L - x_i) / sigma_meas) + Phi((x_i - L) / sigma_meas))
-
-where x_i are the trimmed thresholds of the channel model's mismatch population less their
-mean, each trimmed by the model's own search at the model's noise.
-"""
+"""Production trim of a Mamro chip and the tester's pass limit on the trimmed thresholds."""
 
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import asdict, dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize, stats
 
-from model.channel import TRIM_BITS, TRIM_CENTRE, Channel, ParameterError
+from model.channel import TRIM_BITS, Channel, ParameterError
 from model.search import Population
 
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "trim_search.sv"
+RTL_NAMES = ("TRIM_CENTRE", "PRESET_STEP", "QUIET_CODE", "SETTLE", "SAMPLES", "MAJORITY")
+
+
+def rtl_constants(text):
+    """Decimal localparams of trim_search by name; a missing or non-decimal one fails."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    found = dict(re.findall(r"localparam\b[^;=]*?\b(\w+)\s*=\s*(?:\d+\s*'[dD]\s*)?(\d+)\s*;", text))
+    missing = [name for name in RTL_NAMES if name not in found]
+    if missing:
+        raise ValueError(f"trim_search has no decimal localparam {', '.join(missing)}")
+    return {name: int(found[name]) for name in RTL_NAMES}
+
+
 # trim_search
+SEARCH = rtl_constants(RTL.read_text(encoding="utf-8"))
+TRIM_CENTRE = SEARCH["TRIM_CENTRE"]
+PRESET_STEP = SEARCH["PRESET_STEP"]
+QUIET_CODE = SEARCH["QUIET_CODE"]
+SETTLE = SEARCH["SETTLE"]
+SAMPLES = SEARCH["SAMPLES"]
+MAJORITY = SEARCH["MAJORITY"]
+# two synchroniser flops and the edge register on start
 START_LATENCY = 3
-SETTLE = 2
-SAMPLES = 8
-MAJORITY = 5
-PRESET_STEP = 3
-QUIET_CODE = 31
 STEP_CLOCKS = 1 + SETTLE + SAMPLES
 DONE_CYCLES = START_LATENCY + TRIM_BITS * STEP_CLOCKS + 1 + SETTLE
 CODES = 2 ** TRIM_BITS
@@ -105,6 +93,13 @@ class Settings:
         real("charge_span", self.charge_step, 10.0)
         real("calibration", 0.0, 0.5)
         real("guard_sigmas", 0.0, 10.0)
+
+        # refused up front because the measurement can only widen the guard band
+        calibration_band = self.guard_sigmas * self.calibration * self.code * CODE_STEP_FC
+        if calibration_band >= WINDOW_FC:
+            raise SettingsError(
+                f"at code {self.code} the calibration error alone needs a guard band of "
+                f"{calibration_band:.3f} fC, which leaves no pass limit within the {WINDOW_FC} fC window")
 
     def charges(self):
         """Test charges in fC, centred on the code's nominal threshold."""
@@ -228,8 +223,9 @@ def model_channels(parameters, count, seed):
     population = Population(channel, count, seed)
     table = np.array([[population.threshold(code, trim) for trim in range(CODES)]
                       for code in range(CODES)])
-    return [ModelChannel(table[:, :, index], channel.noise_rms(), channel.p["hysteresis"],
-                         channel.sensitivity()) for index in range(count)]
+    noise, sensitivity = channel.noise_rms(), channel.sensitivity()
+    return [ModelChannel(table[:, :, index], noise, channel.p["hysteresis"], sensitivity)
+            for index in range(count)]
 
 
 class ModelDevice(Device):
@@ -378,7 +374,12 @@ def fifty_percent_point(charges, hits, injections):
 
 # pass limit
 def point_sigma(width, charges, injections, threshold):
-    """Cramer-Rao bound on the fitted 50 % point in fC, the width fitted with it."""
+    """Cramer-Rao bound on the fitted 50 % point in fC, the width s fitted with it.
+
+    sigma_point = sqrt((F^-1)[T, T]) with the Fisher information of N injections at each q_k
+    F = N / s^2 * sum_k w(z_k) [[1, z_k], [z_k, z_k^2]], z_k = (q_k - T) / s,
+    w(z) = phi(z)^2 / (Phi(z) (1 - Phi(z))).
+    """
     if not width > 0 or injections <= 0:
         raise ValueError("width and injections must be positive")
     z = (np.asarray(charges, dtype=float) - threshold) / width
@@ -391,18 +392,24 @@ def point_sigma(width, charges, injections, threshold):
 
 
 def worst_point_sigma(width, charges, injections, centre, window=WINDOW_FC, points=201):
+    """Largest sigma_point over T in [m0 - W, m0 + W]."""
     thresholds = np.linspace(centre - window, centre + window, points)
     return max(point_sigma(width, charges, injections, threshold) for threshold in thresholds)
 
 
 def guard_band(point, calibration, centre, sigmas):
-    """Guard band in fC and the measurement sigma it rests on."""
+    """Guard band g = k sigma_meas in fC and sigma_meas = sqrt(sigma_point^2 + (c m0)^2)."""
     measurement = math.hypot(point, calibration * centre)
     return sigmas * measurement, measurement
 
 
 def yield_loss(deviations, measurement, window, limit):
-    """Share of good channels (within window of the mean) measured outside the pass limit."""
+    """Share of good channels (|x_i| <= W) measured outside the pass limit L.
+
+    loss = mean over good x_i of Phi((-L - x_i) / sigma_meas) + Phi((x_i - L) / sigma_meas)
+    """
+    if not limit > 0:
+        raise ValueError(f"pass limit {limit} fC leaves no window to estimate the loss in")
     deviations = np.asarray(deviations, dtype=float)
     if deviations.size == 0 or not np.all(np.isfinite(deviations)):
         raise ValueError("no trimmed thresholds to estimate the loss from")
@@ -417,7 +424,11 @@ def yield_loss(deviations, measurement, window, limit):
 
 
 def model_deviations(parameters, code, count, seed=YIELD_SEED):
-    """Trimmed thresholds at the code in fC less their mean, from the model's population."""
+    """Deviations x_i of the trimmed thresholds at the code in fC from their mean.
+
+    The channels are the model's mismatch population, each trimmed by the model's search at the
+    model's noise.
+    """
     channel = Channel(parameters)
     population = Population(channel, count, seed)
     trims = population.search(channel.noise_rms())
@@ -475,7 +486,10 @@ def trim_channel(device, index, settings, charges):
 
 
 def common_mean(thresholds, start, limit):
-    """Mean of the thresholds within the limit of it, and the mask of those."""
+    """Mean of the thresholds within the limit of it, repeated from the start until that set holds.
+
+    One far channel cannot pull the mean this way and fail its neighbours.
+    """
     centre = start
     inside = None
     for _ in range(len(thresholds) + 1):
@@ -497,20 +511,23 @@ def trim_chip(devices, settings, deviations=None):
         chip.notes.append("no channel measured, so no chip mean")
         return chip
 
+    # the chip's median threshold m0 and S-curve width s
     thresholds = np.array([result.threshold for result in measured])
     median = float(np.median(thresholds))
     chip.width = float(np.median([result.width for result in measured]))
+
+    # pass limit L = W - g
     chip.point_sigma = worst_point_sigma(chip.width, charges, settings.injections, median)
     chip.guard_band, chip.measurement_sigma = guard_band(
         chip.point_sigma, settings.calibration, median, settings.guard_sigmas)
     chip.calibration_sigma = settings.calibration * median
     chip.limit = WINDOW_FC - chip.guard_band
+    if chip.limit <= 0:
+        raise SettingsError(
+            f"the measured guard band of {chip.guard_band:.3f} fC ({settings.guard_sigmas:g} sigmas of "
+            f"{chip.measurement_sigma:.3f} fC) leaves no pass limit within the {WINDOW_FC} fC window")
     if deviations is not None:
         chip.expected_loss = yield_loss(deviations, chip.measurement_sigma, WINDOW_FC, chip.limit)
-    if chip.limit <= 0:
-        for result in measured:
-            result.reason = f"guard band {chip.guard_band:.3f} fC leaves no pass window"
-        return chip
 
     chip.centre = common_mean(thresholds, median, chip.limit)
     for result in measured:
@@ -584,7 +601,7 @@ def arguments(argv):
                     "threshold by an S-curve and test it against the pass limit. The channels "
                     "are drawn from the channel model with the given parameter set.",
         epilog="Exit status is 0 when every channel passes, 1 when any fails and 2 when a setting "
-               "or the parameter set is wrong.")
+               "or the parameter set is wrong, or when the guard band leaves no pass limit.")
     parser.add_argument("--parameters", required=True, metavar="FILE",
                         help="parameter set of the channel model (JSON with a parameters object)")
     parser.add_argument("--channels", type=int, default=16, help="channels on the chip (16)")
@@ -621,15 +638,17 @@ def main(argv=None):
             raise SettingsError(f"setting channels is {options.channels}, outside 1 to 1024")
         if not 10 <= options.model_count <= 100000:
             raise SettingsError(f"setting model-count is {options.model_count}, outside 10 to 100000")
+        if options.seed < 0:
+            raise SettingsError(f"setting seed is {options.seed}, below 0")
         parameters = load_parameters(options.parameters)
         channels = model_channels(parameters, options.channels, options.seed)
         deviations = model_deviations(parameters, settings.code, options.model_count)
+        devices = [ModelDevice(channel, [options.seed, index]) for index, channel in enumerate(channels)]
+        chip = trim_chip(devices, settings, deviations)
     except (SettingsError, ParameterError) as error:
         print(f"production.trim: {error}", file=sys.stderr)
         return 2
 
-    devices = [ModelDevice(channel, [options.seed, index]) for index, channel in enumerate(channels)]
-    chip = trim_chip(devices, settings, deviations)
     print(report(chip))
     if options.json:
         document = asdict(chip)

@@ -16,9 +16,11 @@ module trim_search (
     localparam logic [4:0] PRESET_STEP = 5'd3;
     // out of reset the channel stays quiet at full-scale threshold until the first clock
     localparam logic [4:0] QUIET_CODE  = 5'd31;
-    localparam int         SETTLE      = 2;
-    localparam int         SAMPLES     = 8;
-    localparam int         MAJORITY    = 5;
+    // the synchroniser takes one of the settling clocks, so the first sample counted is hit
+    // three clocks after the threshold steps back from the preset code
+    localparam logic [3:0] SETTLE      = 4'd4;
+    localparam logic [3:0] SAMPLES     = 4'd8;
+    localparam logic [3:0] MAJORITY    = 4'd5;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -96,7 +98,7 @@ module trim_search (
 
                 SETTLE_WAIT: begin
                     count <= count + 4'd1;
-                    if (count == SETTLE - 1) begin
+                    if (count == SETTLE - 4'd1) begin
                         count <= 4'd0;
                         ones  <= 4'd0;
                         state <= SAMPLE;
@@ -106,7 +108,7 @@ module trim_search (
                 SAMPLE: begin
                     ones  <= ones + {3'd0, hit_sync};
                     count <= count + 4'd1;
-                    if (count == SAMPLES - 1) begin
+                    if (count == SAMPLES - 4'd1) begin
                         // a firing channel sits above its baseline, so it keeps the bit
                         if (ones + {3'd0, hit_sync} < MAJORITY)
                             trim[bit_index] <= 1'b0;
@@ -130,7 +132,7 @@ module trim_search (
 
                 FINAL_WAIT: begin
                     count <= count + 4'd1;
-                    if (count == SETTLE - 1) begin
+                    if (count == SETTLE - 4'd1) begin
                         rst_en <= 1'b1;
                         done   <= 1'b1;
                         state  <= IDLE;

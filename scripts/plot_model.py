@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches.model_bench import NOMINAL_PAD, POPULATION, POPULATION_SEED, PULSES, pulse_train
+from benches.model_compare import NOMINAL_PAD, POPULATION, POPULATION_SEED, PULSES, pulse_train
 from benches.trim_bench import read_waves
 from model.channel import Channel, ParameterError
 from model.search import Population, s_curve

@@ -113,6 +113,7 @@ class Budget:
 
     def run(self, seeds):
         reference = self.sample("reference", seeds[0])
+        reference.operating_point(trim_bench.SEARCH_TEMP)
         gain = reference.gain("gain", trim_bench.SEARCH_TEMP, 16, noise=True)
         sensitivity = gain["sens_mv_per_fc"]
         vthr, rest, code_step = self.sweep(reference)
@@ -122,7 +123,7 @@ class Budget:
         found = []
         for seed in seeds:
             sample = self.sample(f"seed_{seed}", seed)
-            for name in ("gain_noise.txt", "gain_transfer.txt"):
+            for name in ("gain_noise.txt", "gain_transfer.txt", trim_bench.nodeset_name(trim_bench.SEARCH_TEMP)):
                 shutil.copy(reference.folder / name, sample.folder / name)
             found.append((seed,) + sample.search(gain))
         return sensitivity, trips, found

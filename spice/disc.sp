@@ -1,23 +1,21 @@
 .subckt disc vdd vss inp inm out ib
 
 * bias
-xmb ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; ib diode, 5 ua
-xml pbias ib vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 1:1 leg to the pmos diode
-xmpd pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; four 4 um units, 1.25 ua each
-xmt tail pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; eight units, 10 ua tail
+xmb ib ib vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xml pbias ib vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmpd pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmt tail pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * input pair and loads
-xm1 a inp tail vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; w/l 160 keeps 5 ua in weak inversion, so the hysteresis follows n ut
+xm1 a inp tail vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; w/l 160 keeps the pair in weak inversion, so the hysteresis follows n ut
 xm2 b inm tail vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xm3 a a vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; diode loads keep a and b still, so little reaches the inputs
 xm4 b b vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * hysteresis
 * a stack of 52 tail units steers 1/416 of the tail into the winning side, so the hysteresis
-* is 4 ih / gm of the pair and scales with absolute temperature like the threshold lsb; the
-* units match the tail, so the ratio holds over process (0.33 mv at 27 c; on a 4 mv/us ramp
-* the decision's delay adds about as much again)
-xmh0 h1 pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 24 na
+* tracks the threshold lsb over temperature and process
+xmh0 h1 pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh1 h2 pbias h1 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh2 h3 pbias h2 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh3 h4 pbias h3 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -69,23 +67,23 @@ xmh48 h49 pbias h48 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmh49 h50 pbias h49 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh50 h51 pbias h50 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh51 hyst pbias h51 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* minimum switches under cascodes, because the charge of larger ones reaches a and b as a
-* 0.5 mv glitch that can undo a fresh decision
+* minimum switches under cascodes, because the charge of larger ones reaches a and b and can
+* undo a fresh decision
 xmha sa out hyst vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmhb sb hitn hyst vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmca a ib sa vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; gate on the ib diode, about 0.35 v
+xmca a ib sa vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; gate on the ib diode, about 0.35 V
 xmcb b ib sb vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * gain stages
-* two more pairs, so the supply current stays the same whichever way the decision goes; a
-* change of a few ua reaches shout through the supply resistance and the csa
-xm7 tail2 pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u ; six 16 um fingers, 30 ua
+* two more pairs keep the supply current the same whichever way the decision goes, because a
+* change of a few uA reaches shout through the supply resistance and the csa
+xm7 tail2 pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u
 xm5 c a tail2 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xm6 m b tail2 vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xm8 m m vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; long and wide, because its mismatch was the largest share of the offset
+xm8 m m vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; long and wide, because its mismatch dominates the input offset
 xm9 c m vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xm16 tail3 pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; 20 ua
-xm12 e c tail3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; driven by c against m
+xm16 tail3 pbias vdd vdd sg13_lv_pmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+xm12 e c tail3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm13 n m tail3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm14 n n vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xm15 e n vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -93,18 +91,18 @@ xm15 e n vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76
 * starved inverter
 * e sits between the rails near the threshold, where a plain inverter would draw a crowbar
 * current that follows the decision and kicks shout through the supply
-xms1 sp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 2.5 ua at most
+xms1 sp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xms2 d e sp vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms3 d e vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small gate on e
+xms3 d e vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output
-* the inverters run from a filtered rail, because the charge of an edge drawn straight from
-* vdd lifts shout by 0.4 mv within a few ns and can undo the decision
-xrout vdd vdo vss rppd w=0.5u l=38.7u ; 20 kohm, 20 ns with the capacitor
-xcout vdo vss cap_cmim w=25.8u l=25.8u ; 1 pf, droops about 0.1 v for an edge into the hit load
-xmi1n hitn d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, light load on d
+* the inverters run from a filtered rail, because an edge drawn straight from vdd lifts shout
+* within a few ns and can undo the decision
+xrout vdd vdo vss rppd w=0.5u l=38.7u ; 20 kohm, 20 ns with xcout
+xcout vdo vss cap_cmim w=25.8u l=25.8u ; 1 pF
+xmi1n hitn d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmi1p hitn d vdo vdo sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi2n out hitn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives 20 ff and two gates
+xmi2n out hitn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmi2p out hitn vdo vdo sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends disc

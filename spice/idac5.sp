@@ -1,10 +1,9 @@
 .subckt idac5 vdd vss out ret iref b0 b1 b2 b3 b4
 
 * reference
-* every cascode shares the units' gate and is 160 times wider per unit length, so the
-* units sit at a fixed drain voltage and the draw from vsref does not depend on whether
-* a unit feeds out or ret
-xmrc iref iref r vss sg13_lv_nmos w=256u l=2u ng=4 as=67.84p ad=48.64p ps=386.1u pd=257.5u ; self-cascode top, 16 um per unit, in 64 um fingers to keep the extracted netlist short
+* every cascode shares the units' gate at 160 times their w/l, so the units sit at a fixed
+* drain voltage whether they feed out or ret
+xmrc iref iref r vss sg13_lv_nmos w=256u l=2u ng=4 as=67.84p ad=48.64p ps=386.1u pd=257.5u ; self-cascode top, 16 um per unit in 64 um fingers to keep the extracted netlist short
 xmref0 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sixteen units, so each unit sinks iref/16
 xmref1 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmref2 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -23,24 +22,24 @@ xmref14 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xmref15 r iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bit 0
-xmu0_0 s0 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1x20 um unit, about 2% current mismatch
-xmc0 d0 iref s0 vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode unit, keeps the vsref draw flat within 0.1%
-xms0 out b0 d0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small switch, little charge injection
+xmu0_0 s0 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmc0 d0 iref s0 vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xms0 out b0 d0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr0 ret bb0 d0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmip0 bb0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; complement for the ret switch
+xmip0 bb0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmin0 bb0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bit 1
-xmu1_0 s1 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
+xmu1_0 s1 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu1_1 s1 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc1 d1 iref s1 vss sg13_lv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; cascode scaled with the bit
+xmc1 d1 iref s1 vss sg13_lv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xms1 out b1 d1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr1 ret bb1 d1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmip1 bb1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmin1 bb1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bit 2
-xmu2_0 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 units
+xmu2_0 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu2_1 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu2_2 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu2_3 s2 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -51,7 +50,7 @@ xmip2 bb2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xmin2 bb2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bit 3
-xmu3_0 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8 units
+xmu3_0 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu3_1 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu3_2 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu3_3 s3 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -66,7 +65,7 @@ xmip3 bb3 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xmin3 bb3 b3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bit 4
-xmu4_0 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 16 units
+xmu4_0 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu4_1 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu4_2 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmu4_3 s4 iref vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u

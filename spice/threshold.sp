@@ -5,10 +5,8 @@ xthr vdd vss vthr vsref ib_thr thr0 thr1 thr2 thr3 thr4 idac5
 xtrim vdd vss tap vsref ib_trim trim0 trim1 trim2 trim3 trim4 idac5
 
 * rthr
-* five equal units, the trim dac feeding the tap below the first; with 78 na dac units at tt
-* (ib 1.25 ua over 16) the threshold lsb is 2.95 mv (1 fc) across the whole string and the trim
-* lsb 0.59 mv (0.2 fc), so 16 trim lsb either side cover 3.2 fc, about 4.5 sigma of the
-* untrimmed spread
+* five equal units with the trim dac on the tap below the first, so at tt the threshold lsb
+* is 2.95 mV (1 fC) and the trim lsb 0.59 mV (0.2 fC)
 xra vsref tap vss rppd w=0.5e-6 l=14.89e-6 ; 7.7 kohm unit
 xrb1 tap n1 vss rppd w=0.5e-6 l=14.89e-6
 xrb2 n1 n2 vss rppd w=0.5e-6 l=14.89e-6
@@ -20,7 +18,7 @@ xrb4 n3 vthr vss rppd w=0.5e-6 l=14.89e-6
 xcentre vdd vss tap ib_trim trim_centre
 
 * vthr filter
-xcthr vthr vsref cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pf, 38 ns with rthr and about 60 uv of kt/c
+xcthr vthr vsref cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF, 38 ns with rthr
 
 * wire loads
 xwtap tap vss cparasitic c=20f

@@ -11,7 +11,7 @@ module trim_search_tb;
     // 0.1 fC at 3 mV/fC, the decision noise of the trimmed-spread budget
     localparam int  NOISE_UV       = 300;
     localparam int  STEPS          = 5;
-    localparam int  SETTLE         = 2;
+    localparam int  SETTLE         = 4;
     localparam int  SAMPLES        = 8;
     localparam int  STEP_CLOCKS    = 1 + SETTLE + SAMPLES;
     localparam int  MAJORITY       = 5;
@@ -89,7 +89,7 @@ module trim_search_tb;
                 hit = 1'b0;
         end else begin
             // the synchroniser's two clocks overlap the settle wait, so the counted levels are
-            // those taken at edges 2 to 9 after the preset. Outside that window hit is held
+            // those taken at edges 4 to 11 after the preset. Outside that window hit is held
             // opposite to the majority, so a window that slips by a clock changes the kept bit.
             position = search_start < 0 ? 0 : cycle + 1 - search_start;
             step = position / STEP_CLOCKS;
@@ -168,7 +168,7 @@ module trim_search_tb;
             check(thr_at[c] === code, $sformatf("thr %0d while settling at the restored code %0d", thr_at[c], code));
 
         edge_at = first + DONE_AFTER;
-        check(done_at[edge_at] === 1'b1, "done not asserted two clocks after the restored code");
+        check(done_at[edge_at] === 1'b1, "done not asserted SETTLE clocks after the restored code");
         check(rst_en_at[edge_at] === 1'b1, "rst_en not raised with done");
         check(thr_at[edge_at] === code, $sformatf("thr %0d at done, code %0d", thr_at[edge_at], code));
         check(trim_at[edge_at] === result, $sformatf("trim %0d at done, search result %0d", trim_at[edge_at], result));

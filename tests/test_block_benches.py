@@ -69,9 +69,24 @@ def test_offset_bench_fails_without_a_decision(tmp_path):
     assert "meas tran t_fire" in log and "failed" in log
 
 
+DEAD_LSB = 'Can\'t evaluate "(current[1,31] - current[0,30])/lsb - 1"'
+
+
 def test_dnl_bench_fails_without_a_current(tmp_path):
+    # every code reads the same current, so the lsb is zero and the dnl cannot be divided by it
     figures, log = run_deck(tmp_path, "dac_dnl.sp", "rout sink 0 1g\nriref iref 0 1k")
-    assert figures == {} or figures.get("worst_dnl_lsb") != figures.get("worst_dnl_lsb")
+    assert figures == {}
+    assert len(re.findall(r"^icode\s*=", log, re.M)) == 32, log
+    assert DEAD_LSB in log and "argument out of range for divide" in log
+    assert not re.search(r"^worst_dnl_lsb\s*=", log, re.M)
+
+
+@pytest.mark.parametrize("dut", ["xdut vdd 0 sink sref iref b0 b1 b2 b3 b4 nosuchcell",
+                                 ".include missing_idac5.sp\nrout sink 0 1g"])
+def test_broken_dnl_deck_fails_before_the_sweep(tmp_path, dut):
+    figures, log = run_deck(tmp_path, "dac_dnl.sp", dut)
+    assert figures == {}
+    assert DEAD_LSB not in log and not re.search(r"^icode\s*=", log, re.M), log
 
 
 # a sink of 80 nA per code, with code 16's step made 1.3 lsb by an extra 24 nA from

@@ -1,9 +1,11 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import model_bench
+from benches import model_compare, model_decks, model_fits, model_groups
+from benches.trim_bench import check_operating_point, parse_figures
 from model import mismatch
 from model.channel import ELECTRON, PARAMETERS, Channel, ParameterError, check_parameters
 from model.search import Population, comparator_samples, majority, s_curve, trimmed_statistics
@@ -17,7 +19,7 @@ def ideal(**changes):
     """A CR-RC behind an ideal integrator: no leak, no rise, one fast pole."""
     parameters = {
         "c_q0": CF, "a0": 1e9, "tau_leak": 1.0, "leak_limit": 1.0, "tau_rise_0": 1e-13, "tau_rise_per_farad": 0.0,
-        "shaper_gain": GAIN, "tau_1": TAU, "tau_2": TAU, "tau_3": 1e-13,
+        "shaper_gain": GAIN, "tau_shaper": TAU, "tau_sum": 2 * TAU, "tau_3": 1e-13,
         "noise_parallel": 0.0, "noise_white": 1e-18, "noise_flicker": 0.0, "c_input": 0.0,
         "baseline_offset": 0.0, "code0_offset": 0.0, "lsb_threshold": 3e-3, "lsb_trim": 1e-3,
         "disc_trip": 0.0, "hysteresis": 1e-3, "pedestal": 0.0,
@@ -118,18 +120,18 @@ def test_parallel_noise_does_not_grow_with_ct():
 def test_every_parameter_is_needed():
     parameters = ideal()
     assert set(parameters) == set(PARAMETERS)
-    del parameters["tau_1"]
-    with pytest.raises(ParameterError, match="tau_1"):
+    del parameters["tau_shaper"]
+    with pytest.raises(ParameterError, match="tau_shaper"):
         Channel(parameters)
 
 
-@pytest.mark.parametrize("name, text", [("c_q0", "half a pF"), ("tau_2", "nan"), ("a0", None)])
+@pytest.mark.parametrize("name, text", [("c_q0", "half a pF"), ("tau_sum", "nan"), ("a0", None)])
 def test_garbled_parameter_fails(name, text):
     with pytest.raises(ParameterError, match=name):
         check_parameters(ideal(**{name: text}))
 
 
-@pytest.mark.parametrize("name, number", [("tau_1", -50e-9), ("sigma_disc", -1e-3), ("lsb_trim", 0.0)])
+@pytest.mark.parametrize("name, number", [("tau_shaper", -50e-9), ("sigma_disc", -1e-3), ("lsb_trim", 0.0)])
 def test_wrong_sign_fails(name, number):
     with pytest.raises(ParameterError, match=name):
         check_parameters(ideal(**{name: number}))
@@ -246,92 +248,308 @@ def test_garbled_size_fails():
         mismatch.read_subcircuits(".subckt c a b\nxm1 a b 0 0 sg13_lv_nmos w=1x l=1u\n.ends\n")
 
 
-# fits and peaks of the model bench
+# shaper fit
+def crrc(frequency, a, tau_1, tau_2, tau_3):
+    s = 2j * np.pi * frequency
+    return -a * s * tau_1 / ((1 + s * tau_1) * (1 + s * tau_2) * (1 + s * tau_3))
+
+
+def test_channel_shaper_is_the_crrc_of_its_poles():
+    frequency = np.array([1e5, 3e6, 2e7])
+    channel = Channel(ideal(shaper_gain=4.0 * 60 / math.sqrt(60 * 40), tau_shaper=math.sqrt(60 * 40) * 1e-9,
+                            tau_sum=100e-9, tau_3=2e-9))
+    numerator, denominator = channel.shaper_function()
+    s = 2j * np.pi * frequency
+    model = np.polyval(numerator, s) / np.polyval(denominator, s)
+    assert model == pytest.approx(crrc(frequency, 4.0, 60e-9, 40e-9, 2e-9), rel=1e-9)
+
+
+FIT_BAND = np.logspace(5, 7, 41)
+
+
+def test_shaper_fit_recovers_an_inverting_crrc():
+    (gain, tau_shaper, tau_sum, tau_3), error = model_fits.fit_shaper(FIT_BAND, crrc(FIT_BAND, 4.0, 60e-9, 40e-9, 2e-9))
+    assert tau_shaper == pytest.approx(math.sqrt(60 * 40) * 1e-9, rel=1e-4)
+    assert tau_sum == pytest.approx(100e-9, rel=1e-4)
+    assert tau_3 == pytest.approx(2e-9, rel=1e-3)
+    assert gain * tau_shaper == pytest.approx(4.0 * 60e-9, rel=1e-4)
+    assert error < 1e-6
+
+
+@pytest.mark.parametrize("start", [
+    (4.0, 60e-9, 40e-9, 2e-9),
+    (4.0 * 60 / 40, 40e-9, 60e-9, 2e-9),
+    (4.0 * 60 / 2, 2e-9, 40e-9, 60e-9),
+    (1.0, 200e-9, 10e-9, 1e-9),
+])
+def test_shaper_fit_does_not_depend_on_the_start(start):
+    expected, _ = model_fits.fit_shaper(FIT_BAND, crrc(FIT_BAND, 4.0, 60e-9, 40e-9, 2e-9))
+    found, _ = model_fits.fit_shaper(FIT_BAND, crrc(FIT_BAND, 4.0, 60e-9, 40e-9, 2e-9), start)
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_shaper_fit_of_equal_poles():
+    (gain, tau_shaper, tau_sum, tau_3), _ = model_fits.fit_shaper(
+        FIT_BAND, crrc(FIT_BAND, 5.5, 52.6e-9, 52.6e-9, 4.5e-9), (5.5, 52.6e-9, 52.6e-9, 4.5e-9))
+    assert (gain, tau_shaper, tau_sum, tau_3) == pytest.approx((5.5, 52.6e-9, 105.2e-9, 4.5e-9), rel=1e-4)
+
+
+def test_shaper_fit_keeps_a_complex_pair():
+    s = 2j * np.pi * FIT_BAND
+    gain = -5.2 * s * 54e-9 / ((1 + s * 96e-9 + (s * 54e-9) ** 2) * (1 + s * 3.8e-9))
+    found, _ = model_fits.fit_shaper(FIT_BAND, gain)
+    assert found == pytest.approx((5.2, 54e-9, 96e-9, 3.8e-9), rel=1e-4)
+
+
+def test_shaper_poles_must_be_stable_with_a_real_fast_pole():
+    with pytest.raises(ValueError, match="right half plane"):
+        model_fits.shaper_poles((1e-7, -1e-7, 3e-15, 1e-23))
+    # a fast complex pair beside a slow real pole
+    b3, b2, b1, _ = np.polymul([50e-9, 1.0], [4e-18, 2e-9, 1.0])
+    with pytest.raises(ValueError, match="not real"):
+        model_fits.shaper_poles((1e-7, b1, b2, b3))
+
+
+# csa fit
 def test_csa_fit_recovers_its_constants():
     frequency = np.logspace(4, np.log10(5e7), 60)
-    s = 2j * np.pi * frequency
-    impedance = 20e-6 / 0.6e-12 / ((1 + s * 20e-6) * (1 + s * 15e-9))
-    (cq, leak, rise), error = model_bench.fit_csa(frequency, impedance)
+    impedance = model_fits.csa_transimpedance(frequency, 0.6e-12, 20e-6, 15e-9)
+    assert abs(model_fits.csa_transimpedance(1.0, 0.6e-12, 20e-6, 15e-9)) == pytest.approx(20e-6 / 0.6e-12, rel=1e-3)
+    (cq, leak, rise), error = model_fits.fit_csa(frequency, impedance)
     assert cq == pytest.approx(0.6e-12, rel=1e-3)
     assert leak == pytest.approx(20e-6, rel=1e-3)
     assert rise == pytest.approx(15e-9, rel=1e-3)
     assert error < 1e-6
 
 
-def test_shaper_fit_recovers_an_inverting_crrc():
-    frequency = np.logspace(5, np.log10(3e7), 60)
-    s = 2j * np.pi * frequency
-    gain = -4.0 * s * 60e-9 / ((1 + s * 60e-9) * (1 + s * 40e-9) * (1 + s * 2e-9))
-    (a, tau1, tau2, tau3), _ = model_bench.fit_shaper(frequency, gain)
-    assert a == pytest.approx(4.0, rel=1e-3)
-    assert tau1 == pytest.approx(60e-9, rel=1e-3)
-    assert sorted([tau2, tau3]) == pytest.approx([2e-9, 40e-9], rel=1e-3)
-
-
 def test_input_noise_fit_separates_its_terms():
     frequency = np.logspace(4, 8, 80)
     omega = 2 * np.pi * frequency
     density = 1e-27 + omega ** 2 * 4e-40 + omega ** 2 * 1e-33 / frequency
-    parallel, white, flicker = model_bench.fit_input_noise(frequency, density)
+    parallel, white, flicker = model_fits.fit_input_noise(frequency, density)
     assert parallel == pytest.approx(1e-27, rel=1e-3)
     assert white == pytest.approx(4e-40, rel=1e-3)
     assert flicker == pytest.approx(1e-33, rel=1e-3)
 
 
+# leak limit from the DC sweep
+def leak_sweep(limit, resistance=2e6):
+    """csaout against the current drawn from the input, for a tanh-limited feedback at 0.8 V."""
+    current = np.arange(0.0, 40e-9, 0.25e-9)
+    below = current < 0.999 * limit
+    step = np.where(below, resistance * limit * np.arctanh(np.minimum(current / limit, 0.999)), 0.0)
+    # past the limit csaout runs towards the rail
+    step[~below] = 0.3 + 1e7 * (current[~below] - limit)
+    return current, 0.8 + step
+
+
+@pytest.mark.parametrize("limit", [12e-9, 24e-9])
+def test_leak_limit_from_the_sweep(limit):
+    current, csaout = leak_sweep(limit)
+    found, error = model_fits.fit_leak_limit(current, csaout, 2e6, 0.135)
+    assert found == pytest.approx(limit, rel=1e-3)
+    assert error < 1e-3
+
+
+def test_leak_limit_of_a_linear_feedback_is_far_above_its_currents():
+    current = np.arange(0.0, 40e-9, 0.25e-9)
+    found, _ = model_fits.fit_leak_limit(current, 0.8 + 5e6 * current, 5e6, 0.135)
+    assert found > 10 * 0.135 / 5e6
+
+
+def test_leak_sweep_must_rise_start_at_rest_and_pass_the_largest_step():
+    current, csaout = leak_sweep(12e-9)
+    with pytest.raises(ValueError, match="does not rise"):
+        model_fits.fit_leak_limit(current, 1.6 - csaout, 2e6, 0.135)
+    with pytest.raises(ValueError, match="short of"):
+        model_fits.fit_leak_limit(current[:40], csaout[:40], 2e6, 0.135)
+    with pytest.raises(ValueError, match="no current"):
+        model_fits.fit_leak_limit(current[1:], csaout[1:], 2e6, 0.135)
+    with pytest.raises(ValueError, match="fewer than six"):
+        model_fits.fit_leak_limit(current[::8], csaout[::8], 2e6, 0.01)
+
+
+# peaks of the pulse train
 def test_train_peaks_below_their_own_baseline():
-    time = np.arange(0.0, model_bench.STOP, 1e-9)
+    time = np.arange(0.0, model_compare.STOP, 1e-9)
     shout = np.full_like(time, 0.45)
     depths = (0.006, 0.06, 0.24)
-    for (_, start), depth in zip(model_bench.PULSES, depths):
+    for (_, start), depth in zip(model_compare.PULSES, depths):
         shout[(time >= start + 100e-9) & (time < start + 110e-9)] -= depth
     # a positive excursion is no peak
     shout[(time >= 3.0e-6) & (time < 3.1e-6)] += 0.1
-    assert model_bench.train_peaks(time, shout) == pytest.approx(depths)
+    assert model_compare.train_peaks(time, shout) == pytest.approx(depths)
 
 
 def test_train_peaks_need_the_whole_train():
     time = np.arange(0.0, 4e-6, 1e-9)
     with pytest.raises(ValueError):
-        model_bench.train_peaks(time, np.zeros_like(time))
+        model_compare.train_peaks(time, np.zeros_like(time))
+
+
+def test_model_train_peaks_follow_the_charge():
+    peaks = model_compare.train_peaks(*model_compare.model_train(Channel(ideal())))
+    unit = Channel(ideal()).peak(1e-15)
+    assert peaks == pytest.approx([charge * unit for charge, _ in model_compare.PULSES], rel=1e-3)
 
 
 def test_worst_error_in_either_order():
-    worst, errors = model_bench.worst_error_pct([1.02, 2.0, 3.0], [1.0, 2.0, 3.3])
+    worst, errors = model_compare.worst_error_pct([1.02, 2.0, 3.0], [1.0, 2.0, 3.3])
     assert worst == pytest.approx(100 * 0.3 / 3.3)
     assert errors[0] == pytest.approx(2.0)
-    worst, _ = model_bench.worst_error_pct([3.0, 2.0, 1.02], [3.3, 2.0, 1.0])
+    worst, _ = model_compare.worst_error_pct([3.0, 2.0, 1.02], [3.3, 2.0, 1.0])
     assert worst == pytest.approx(100 * 0.3 / 3.3)
     with pytest.raises(ValueError):
-        model_bench.worst_error_pct([1.0], [1.0, 2.0])
+        model_compare.worst_error_pct([1.0], [1.0, 2.0])
 
 
-def leak_tail(limit, resistance=2e6, cq=0.5e-12):
-    channel = Channel(ideal(c_q0=cq, tau_leak=resistance * cq, leak_limit=limit))
-    time = np.arange(0.0, model_bench.STOP, 1e-9)
-    current = sum(model_bench.pulse_current(time, charge * 1e-15, start) for charge, start in model_bench.PULSES)
-    return time, 0.8 + channel.csaout(time, current)
+# decks
+def test_nodesets_from_wrnodev(tmp_path):
+    source = tmp_path / "nodes.txt"
+    source.write_text("* Intermediate Transient Solution\n.ic v(csaout) = 0.793441\n.ic v(thr0) = 1.2\n"
+                      ".ic v(xthreshold.xthr.bb0) = 0\n.ic v(xdisc.a) = 3.5e-01\n")
+    target = tmp_path / "nodesets.sp"
+    count = model_decks.write_nodesets(source, target, lambda node: not model_decks.CODE_NODE.match(node))
+    assert count == 2
+    assert target.read_text() == ".nodeset v(csaout)=0.793441\n.nodeset v(xdisc.a)=0.35\n"
+    count = model_decks.write_nodesets(source, target, lambda node: bool(model_decks.DISC_NODE.match(node)))
+    assert target.read_text().splitlines() == [".nodeset v(xthreshold.xthr.bb0)=0", ".nodeset v(xdisc.a)=0.35"]
 
 
-def test_leak_limit_from_the_tail():
-    time, csaout = leak_tail(12e-9)
-    assert model_bench.leak_limit(time, csaout, 0.5e-12, 2e6) == pytest.approx(12e-9, rel=0.02)
-    time, csaout = leak_tail(24e-9)
-    assert model_bench.leak_limit(time, csaout, 0.5e-12, 2e6) == pytest.approx(24e-9, rel=0.02)
-
-
-def test_leak_limit_needs_a_falling_tail():
-    time, csaout = leak_tail(12e-9)
+def test_nodesets_fail_on_a_garbled_or_missing_file(tmp_path):
+    source = tmp_path / "nodes.txt"
+    source.write_text(".ic v(csaout) = high\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        model_decks.write_nodesets(source, tmp_path / "out.sp")
+    source.write_text("* nothing solved\n")
+    with pytest.raises(ValueError, match="no node"):
+        model_decks.write_nodesets(source, tmp_path / "out.sp")
     with pytest.raises(ValueError):
-        model_bench.leak_limit(time, 1.6 - csaout, 0.5e-12, 2e6)
-    with pytest.raises(ValueError):
-        model_bench.leak_limit(time[time < 5e-6], csaout[time < 5e-6], 0.5e-12, 2e6)
-    # a tail faster than the small-signal leak does not fit the model
-    with pytest.raises(ValueError):
-        model_bench.leak_limit(time, csaout, 0.5e-12, 20e6)
+        model_decks.write_nodesets(tmp_path / "missing.txt", tmp_path / "out.sp")
+
+
+def test_code_nodes_are_only_the_code_inputs_and_their_switches():
+    for node in ("thr0", "trim4", "thr3_src", "xthreshold.xthr.bb2", "xthreshold.xtrim.d4"):
+        assert model_decks.CODE_NODE.match(node)
+    for node in ("vthr", "xthreshold.xthr.s0", "xthreshold.tap", "thr", "xthreshold.xthr.bb5", "csaout"):
+        assert not model_decks.CODE_NODE.match(node)
+
+
+def test_front_end_operating_point_is_checked_against_its_transient():
+    names = [name for name, _ in model_decks.OPERATING_POINT_NODES]
+    log = ("op_csaout = 0.7934\nop_shout = 0.4501\n"
+           "tran_csaout = 0.7934 from= 1.7e-06 to= 1.95e-06\ntran_shout = 0.4500\n")
+    check_operating_point("front_end", parse_figures(log, unique=True), names)
+    # the csa's power-up state
+    with pytest.raises(RuntimeError, match="csaout"):
+        check_operating_point("front_end", parse_figures(log.replace("op_csaout = 0.7934", "op_csaout = 1.1986")),
+                              names)
+    with pytest.raises(RuntimeError, match="tran_shout"):
+        check_operating_point("front_end", parse_figures(log.replace("tran_shout", "tran_out")), names)
 
 
 def test_duplicate_figure_fails():
     with pytest.raises(ValueError, match="twice"):
-        model_bench.parse_figures("d_0_16 = 1\nd_0_16 = 2\n", unique=True)
-    figures = model_bench.parse_figures("@n.xdisc.xm1.nsg13_lv_pmos[gm] = 2.5e-04\n", unique=True)
+        parse_figures("d_0_16 = 1\nd_0_16 = 2\n", unique=True)
+    figures = parse_figures("@n.xdisc.xm1.nsg13_lv_pmos[gm] = 2.5e-04\n", unique=True)
     assert figures == {"@n.xdisc.xm1.nsg13_lv_pmos[gm]": 2.5e-4}
+
+
+# mismatch groups of the channel
+def schematic_groups():
+    root = Path(__file__).resolve().parent.parent
+    cells = ("disc", "ota_miller", "idac5", "trim_centre")
+    text = "".join((root / "spice" / f"{cell}.sp").read_text() for cell in cells)
+    return model_groups.device_groups(text)
+
+
+def test_each_dac_keeps_its_own_operating_point():
+    groups = schematic_groups()
+    lines = model_groups.probe_lines(groups)
+    assert len(lines) == len(set(lines))
+    figures = {}
+    for line in lines:
+        path = line.split()[1][:-len("[gm]")].lower()
+        # gm/Id of 10 in the threshold dac and 20 in the trim dac
+        ratio = 20.0 if ".xtrim." in path else 10.0
+        figures[f"{path}[gm]"] = ratio * 1e-6
+        figures[f"{path}[ids]"] = 1e-6
+    model_groups.read_probes(groups, figures)
+    threshold = groups["xthreshold.xthr"]["thr_units"]["units"]
+    trim = groups["xthreshold.xtrim"]["trim_units"]["units"]
+    assert len(threshold) == len(trim) == 31
+    assert all(device.gm == pytest.approx(10e-6) for device in threshold)
+    assert all(device.gm == pytest.approx(20e-6) for device in trim)
+    values = model_groups.sigmas(groups)
+    assert values["sigma_unit_trim"] > values["sigma_unit_threshold"]
+
+
+def test_missing_probe_fails():
+    groups = schematic_groups()
+    model_groups.probe_lines(groups)
+    with pytest.raises(KeyError):
+        model_groups.read_probes(groups, {})
+
+
+def test_netlist_without_a_dac_fails():
+    with pytest.raises(ValueError, match="idac5"):
+        model_groups.device_groups(".subckt disc a b\n.ends\n.subckt ota_miller a b\n.ends\n"
+                                   ".subckt trim_centre a b\n.ends\n")
+
+
+def test_model_search_follows_the_rtl_timing():
+    from model import search
+    from production.trim import SEARCH
+    assert search.SAMPLES == SEARCH["SAMPLES"] and search.MAJORITY == SEARCH["MAJORITY"]
+    # two of the settle clocks are taken by the synchroniser
+    assert search.UNCOUNTED == SEARCH["SETTLE"] - 2
+
+
+def test_a_fire_before_the_counted_samples_is_kept_by_the_hysteresis():
+    from model import search
+    noise = np.full((2, search.UNCOUNTED + search.SAMPLES), 0.5)
+    noise[0, 0] = 2.0
+    hits = search.comparator_samples([1.0, 1.0], noise, 1.0)[:, search.UNCOUNTED:]
+    assert hits[0].all() and not hits[1].any()
+
+
+# time walk of an ideal comparator
+def crrc_crossing(charge_ratio, threshold_ratio, step=0.05e-9):
+    """Crossing time of a CR-RC (step response t/tau exp(-t/tau)) driven by the pad's pulse."""
+    from model.channel import PULSE_FALL, PULSE_RISE, pulse_current
+    time = np.arange(0.0, 0.6e-6, step)
+    current = pulse_current(time, charge_ratio, 0.0, PULSE_RISE, PULSE_FALL)
+    kernel = time / TAU * np.exp(-time / TAU)
+    output = np.convolve(current, kernel)[:len(time)] * step
+    unit = np.convolve(pulse_current(time, 1.0, 0.0), kernel)[:len(time)].max() * step
+    index = np.argmax(output >= threshold_ratio * unit)
+    return time[index]
+
+
+def test_walk_of_an_ideal_crrc_matches_a_direct_convolution():
+    channel = Channel(ideal())
+    expected = crrc_crossing(5.0, 1.0) - crrc_crossing(80.0, 1.0)
+    assert channel.walk(1.0) == pytest.approx(expected, abs=0.2e-9)
+    assert 20e-9 < channel.walk(1.0) < 25e-9
+
+
+def test_walk_shrinks_with_the_threshold_and_the_large_pulse_crosses_first():
+    channel = Channel(ideal())
+    assert channel.walk(0.5) < channel.walk(1.0) < channel.walk(2.0)
+    threshold = channel.sensitivity() * 1.0
+    assert channel.crossing(80e-15, threshold) < channel.crossing(5e-15, threshold)
+
+
+def test_crossing_at_the_peak_is_the_peak_time():
+    channel = Channel(ideal())
+    time = np.arange(0.0, 0.4e-6, 0.25e-9)
+    from model.channel import pulse_current
+    output = channel.shout(time, pulse_current(time, 10e-15, 0.0))
+    peak_time = time[np.argmin(output)]
+    assert channel.crossing(10e-15, 0.9999 * channel.peak(10e-15)) == pytest.approx(peak_time, abs=3e-9)
+
+
+@pytest.mark.parametrize("threshold", [0.0, -1e-3, 1.0])
+def test_crossing_that_never_happens_fails(threshold):
+    with pytest.raises(ValueError):
+        Channel(ideal()).crossing(10e-15, threshold)

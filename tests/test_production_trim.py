@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 from scipy import stats
 
+from model.channel import Channel
+from model.search import Population
 from production import trim as production
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,22 +59,43 @@ class DoneStuck(production.ModelDevice):
 
 # search sequence
 def test_done_cycles_of_the_rtl():
-    assert production.DONE_CYCLES == 61
-    assert production.DONE_CYCLES == 3 + 5 * 11 + 3
+    assert production.DONE_CYCLES == 73
+    assert production.DONE_CYCLES == 3 + 5 * (1 + 4 + 8) + 1 + 4
+
+
+def test_search_constants_are_read_from_the_rtl():
+    text = (ROOT / "rtl" / "trim_search.sv").read_text()
+    assert production.rtl_constants(text) == {"TRIM_CENTRE": 16, "PRESET_STEP": 3, "QUIET_CODE": 31,
+                                              "SETTLE": 4, "SAMPLES": 8, "MAJORITY": 5}
+    assert (production.SETTLE, production.SAMPLES, production.MAJORITY) == (4, 8, 5)
+    assert production.rtl_constants(text.replace("4'd4;", "4'd6;"))["SETTLE"] == 6
+    assert production.rtl_constants(text.replace("SETTLE      = 4'd4;",
+                                                 "SETTLE = 2; // was 4'd4"))["SETTLE"] == 2
+
+
+@pytest.mark.parametrize("old, new", [("SETTLE      = 4'd4", "SETTLE      = 4'h4"),
+                                      ("SETTLE      = 4'd4", "SETTLE      = 4'd2 + 4'd2"),
+                                      ("localparam logic [3:0] SETTLE", "// localparam logic [3:0] SETTLE"),
+                                      ("MAJORITY", "MAJORITY_OF")])
+def test_garbled_rtl_constants_fail(old, new):
+    text = (ROOT / "rtl" / "trim_search.sv").read_text()
+    assert old in text
+    with pytest.raises(ValueError, match="no decimal localparam"):
+        production.rtl_constants(text.replace(old, new))
 
 
 @pytest.mark.parametrize("offset_uv, expected", [(4500, 20), (-4500, 11), (0, 16), (-400, 15),
                                                  (20000, 31), (-20000, 0)])
 def test_quiet_channel_trims_to_its_noiseless_code(offset_uv, expected):
     device = production.ModelDevice(linear_channel(offset_uv), 1)
-    assert production.run_search(device, 1, 8) == (61, "")
+    assert production.run_search(device, 1, 8) == (production.DONE_CYCLES, "")
     assert device.read("trim") == expected
 
 
 def test_final_preset_releases_the_comparator():
     # the last trial fires, and a hysteresis wider than a code step would hold hit at code 1
     device = production.ModelDevice(linear_channel(5200, hysteresis=4e-3), 1)
-    assert production.run_search(device, 1, 8) == (61, "")
+    assert production.run_search(device, 1, 8) == (production.DONE_CYCLES, "")
     assert device.read("trim") == 21
     assert device.read("hit") == 0
 
@@ -87,12 +110,14 @@ def run_directed(step_hits):
 
 
 def test_majority_of_five_keeps_the_bit():
-    # the first step's counted samples are the hit inputs at edges 5 to 12
-    assert run_directed({5, 6, 7, 8, 9}) == 16
-    assert run_directed({8, 9, 10, 11, 12}) == 16
-    assert run_directed({5, 6, 7, 8}) == 0
-    assert run_directed({4, 5, 6, 7, 13, 14}) == 0
-    assert run_directed(set(range(1, 62))) == 31
+    # the first step's counted samples are the hit inputs at edges 7 to 14
+    assert run_directed({7, 8, 9, 10, 11}) == 16
+    assert run_directed({10, 11, 12, 13, 14}) == 16
+    assert run_directed({7, 8, 9, 10}) == 0
+    assert run_directed({5, 6, 7, 8, 9, 10}) == 0
+    assert run_directed({6, 7, 8, 9, 10, 15}) == 0
+    assert run_directed({11, 12, 13, 14, 15, 16}) == 0
+    assert run_directed(set(range(1, 74))) == 31
     assert run_directed(set()) == 0
 
 
@@ -132,7 +157,7 @@ module cosim_tb;
             repeat (3) @(posedge clk);
             @(negedge clk) start = 1;
             finished = 0;
-            for (int cycle = 1; cycle <= 69 && !finished; cycle++) begin
+            for (int cycle = 1; cycle <= LIMIT && !finished; cycle++) begin
                 @(posedge clk); #2;
                 if (cycle == 4) start = 0;
                 if (done) begin
@@ -169,7 +194,7 @@ def test_model_device_follows_the_rtl(tmp_path):
     for offset, code, noise in cases:
         lines += [f"{offset} {code}", " ".join(str(value) for value in noise)]
     (tmp_path / "cases.txt").write_text("\n".join(lines) + "\n")
-    (tmp_path / "cosim_tb.sv").write_text(TESTBENCH)
+    (tmp_path / "cosim_tb.sv").write_text(TESTBENCH.replace("LIMIT", str(production.DONE_CYCLES + 8)))
     subprocess.run(["iverilog", "-g2012", "-o", "cosim.vvp", "cosim_tb.sv",
                     str(ROOT / "rtl" / "trim_search.sv")], cwd=tmp_path, check=True)
     subprocess.run(["vvp", "-n", "cosim.vvp"], cwd=tmp_path, check=True, capture_output=True)
@@ -270,13 +295,30 @@ def test_yield_loss_known_answers():
         production.yield_loss([], 0.02, 0.5, 0.42)
 
 
+@pytest.mark.parametrize("limit", [0.0, -0.1, math.nan])
+def test_yield_loss_needs_a_positive_limit(limit):
+    with pytest.raises(ValueError, match="pass limit"):
+        production.yield_loss([0.0, 0.1], 0.02, 0.5, limit)
+
+
 # chips on the model
-def test_tt_chip_passes_with_the_guard_band_of_its_figures(parameters, tt_channels):
+def test_tt_chip_figures_and_guard_band(parameters, tt_channels):
     devices = [production.ModelDevice(channel, [5, index]) for index, channel in enumerate(tt_channels)]
     deviations = production.model_deviations(parameters, 1, 400)
     chip = production.trim_chip(devices, production.Settings(), deviations)
-    assert all(result.passed and result.cycles == 61 for result in chip.channels)
-    assert chip.centre == pytest.approx(1.0, abs=0.15)
+    assert all(result.cycles == 73 for result in chip.channels)
+
+    # these channels have no calibration error, so at most the expected loss's spread fails
+    failed = sum(not result.passed for result in chip.channels)
+    assert failed <= stats.binom.isf(1e-3, len(devices), chip.expected_loss)
+
+    # the chip's mean against the model's trimmed population, within the spread of its channels
+    channel = Channel(parameters)
+    population = Population(channel, 1000, 1)
+    trimmed = population.threshold(1, population.search(channel.noise_rms())) / channel.sensitivity()
+    spread = math.hypot(np.std(trimmed), chip.point_sigma) / math.sqrt(len(devices))
+    assert abs(chip.centre - np.mean(trimmed)) <= stats.norm.isf(5e-4) * spread
+
     assert chip.width == pytest.approx(0.236, rel=0.15)
     median = np.median([result.threshold for result in chip.channels])
     assert chip.calibration_sigma == pytest.approx(0.02 * median)
@@ -286,6 +328,32 @@ def test_tt_chip_passes_with_the_guard_band_of_its_figures(parameters, tt_channe
     assert chip.limit == pytest.approx(0.5 - chip.guard_band)
     assert 0.35 < chip.limit < 0.46
     assert 0.0 < chip.expected_loss < 0.02
+
+
+def test_pass_fraction_follows_the_expected_yield(parameters):
+    # a calibration error of 15 % per channel, drawn into the devices, dominates the guard band
+    count, calibration = 128, 0.15
+    channels = production.model_channels(parameters, count, 7)
+    scales = 1.0 + calibration * np.random.default_rng(8).standard_normal(count)
+    devices = [production.ModelDevice(channel, [7, index], injection_scale=scale)
+               for index, (channel, scale) in enumerate(zip(channels, scales))]
+    deviations = production.model_deviations(parameters, 1, 1000)
+    settings = production.Settings(calibration=calibration, guard_sigmas=2.0)
+    chip = production.trim_chip(devices, settings, deviations)
+    assert chip.measurement_sigma == pytest.approx(0.15, rel=0.1)
+    assert chip.limit == pytest.approx(0.5 - 2.0 * chip.measurement_sigma)
+    expected = 1.0 - chip.expected_loss
+    assert 0.6 < expected < 0.85
+
+    # the model has one channel in a thousand beyond the window, which the bound absorbs
+    low, high = stats.binom.interval(0.999, count, expected)
+    passed = sum(result.passed for result in chip.channels)
+    assert low <= passed <= high
+
+    # half or twice the measurement sigma would put the expected count outside the bound
+    for factor in (0.5, 2.0):
+        wrong = 1.0 - production.yield_loss(deviations, factor * chip.measurement_sigma, 0.5, chip.limit)
+        assert not low <= count * wrong <= high
 
 
 def test_failing_channels_fail_with_their_reasons(tt_channels):
@@ -303,7 +371,7 @@ def test_failing_channels_fail_with_their_reasons(tt_channels):
     results = chip.channels
     assert (results[0].trim, results[0].reason) == (0, "trim at rail 0")
     assert (results[1].trim, results[1].reason) == (31, "trim at rail 31")
-    assert results[2].cycles is None and results[2].reason == "no done after 69 cycles"
+    assert results[2].cycles is None and results[2].reason == "no done after 81 cycles"
     assert results[3].deviation > 0.5 and "from the chip mean" in results[3].reason
     assert results[4].deviation < -0.5 and "from the chip mean" in results[4].reason
     assert results[5].reason == "done high before start"
@@ -313,8 +381,8 @@ def test_failing_channels_fail_with_their_reasons(tt_channels):
 
 def test_done_margin_sets_the_time_out(tt_channels):
     device = NoDone(tt_channels[0], 1)
-    assert production.run_search(device, 1, 0) == (None, "no done after 61 cycles")
-    assert production.run_search(device, 1, 3) == (None, "no done after 64 cycles")
+    assert production.run_search(device, 1, 0) == (None, "no done after 73 cycles")
+    assert production.run_search(device, 1, 3) == (None, "no done after 76 cycles")
 
 
 def test_model_device_refuses_wrong_pins_and_charges(tt_channels):
@@ -343,6 +411,29 @@ def test_garbled_settings_fail(change):
         production.Settings(**change)
 
 
+@pytest.mark.parametrize("change, refused", [
+    ({"code": 8}, False), ({"code": 9}, True), ({"code": 31}, True),
+    ({"code": 9, "calibration": 0.01}, False), ({"code": 31, "calibration": 0.0}, False),
+    ({"code": 4, "guard_sigmas": 6.0}, False), ({"code": 5, "guard_sigmas": 5.0}, True),
+    ({"code": 1, "calibration": 0.25, "guard_sigmas": 2.0}, True),
+])
+def test_code_without_a_pass_limit_is_refused(change, refused):
+    # the calibration error's guard band alone, k c code 1 fC, against the 0.5 fC window
+    if refused:
+        with pytest.raises(production.SettingsError, match="no pass limit"):
+            production.Settings(**change)
+    else:
+        production.Settings(**change)
+
+
+def test_measured_guard_band_without_a_pass_limit_is_refused(tt_channels):
+    # the calibration error alone needs 0.4 fC, and ten injections widen it beyond 0.5 fC
+    settings = production.Settings(injections=10, calibration=0.04, guard_sigmas=10.0)
+    devices = [production.ModelDevice(channel, [9, index]) for index, channel in enumerate(tt_channels[:3])]
+    with pytest.raises(production.SettingsError, match="measured guard band of 0.[5-9]"):
+        production.trim_chip(devices, settings, np.zeros(10))
+
+
 def test_charges_centre_on_the_code():
     assert production.Settings().charges() == pytest.approx(CHARGES)
     assert production.Settings(code=4, charge_step=0.5).charges() == pytest.approx([3.0, 3.5, 4.0, 4.5, 5.0])
@@ -353,9 +444,9 @@ def test_command_line_runs_a_chip(tmp_path, capsys):
     assert production.main(["--parameters", str(TT), "--channels", "3", "--model-count", "200",
                             "--json", str(output)]) == 0
     text = capsys.readouterr().out
-    assert "done_cycles = 61" in text and "pass_limit_fc = 0.4" in text
+    assert "done_cycles = 73" in text and "pass_limit_fc = 0.4" in text
     document = json.loads(output.read_text())
-    assert [channel["cycles"] for channel in document["channels"]] == [61, 61, 61]
+    assert [channel["cycles"] for channel in document["channels"]] == [73, 73, 73]
     assert document["settings"]["code"] == 1
 
 
@@ -375,6 +466,28 @@ def test_missing_or_garbled_parameters_fail(tmp_path, parameters, capsys):
     assert production.main(["--parameters", str(TT), "--injections", "5"]) == 2
     assert production.main(["--parameters", str(TT), "--channels", "0"]) == 2
     assert "production.trim:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--code", "31"], "at code 31 the calibration error alone needs a guard band of 1.860 fC"),
+    (["--code", "9"], "at code 9 the calibration error alone needs a guard band of 0.540 fC"),
+    (["--seed", "-1"], "setting seed is -1, below 0"),
+    (["--injections", "10", "--guard-sigmas", "10", "--calibration", "0.04"], "measured guard band"),
+])
+def test_command_line_refuses_bad_settings(argv, message, capsys):
+    assert production.main(["--parameters", str(TT), "--channels", "2", "--model-count", "100"] + argv) == 2
+    output = capsys.readouterr()
+    assert message in output.err and output.out == ""
+
+
+def test_command_line_narrow_pass_limit_runs(capsys):
+    # at code 8 the 2 % calibration error leaves about 0.015 fC, and most good channels fail
+    status = production.main(["--parameters", str(TT), "--channels", "2", "--model-count", "200",
+                              "--code", "8"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert status in (0, 1)
+    assert 0.0 < float(figures["pass_limit_fc"]) < 0.05
+    assert 85.0 < float(figures["expected_loss_pct"]) < 100.0
 
 
 @pytest.mark.parametrize("argv", [[], ["--parameters", str(TT), "--injections", "many"],

@@ -168,7 +168,7 @@ class FakeSearch(trim_bench.Sample):
 
 
 def search_waves(trip_mv=3.0, **disturbance):
-    time, shout, hit, reset = quiet_waves(stop=9.6e-6, **disturbance)
+    time, shout, hit, reset = quiet_waves(stop=trim_bench.SEARCH_RAMP_START + 2.4e-6, **disturbance)
     shout[:] = BASELINE
     start = trim_bench.SEARCH_RAMP_START
     ramping = time > start
@@ -184,13 +184,75 @@ def test_search_reads_the_trip_from_a_quiet_baseline(tmp_path):
 
 
 def test_search_with_a_reset_before_the_ramp_fails(tmp_path):
-    sample = FakeSearch(tmp_path, search_waves(hit_at=6.8e-6, reset_at=7.0e-6))
+    done = trim_bench.DONE_TIME
+    sample = FakeSearch(tmp_path, search_waves(hit_at=done + 0.1e-6, reset_at=done + 0.3e-6))
     with pytest.raises(ValueError, match="baseline window"):
         sample.search({"sens_mv_per_fc": 3.0})
 
 
-@pytest.mark.parametrize("t_done", [5.654e-6, 6.454e-6])
+@pytest.mark.parametrize("t_done", [trim_bench.DONE_TIME - 0.7e-6, trim_bench.DONE_TIME + 0.1e-6])
 def test_search_with_a_wrong_number_of_clocks_fails(tmp_path, t_done):
     sample = FakeSearch(tmp_path, search_waves(), t_done=t_done)
     with pytest.raises(RuntimeError, match="done at"):
         sample.search({"sens_mv_per_fc": 3.0})
+
+
+def test_nodeset_from_wrnodev(tmp_path):
+    source = tmp_path / "nodes.txt"
+    source.write_text("* Intermediate Transient Solution\n* Circuit: x\n"
+                      ".ic v(xdut.csaout) = 0.792781\n.ic v(shout) = 0.45\n"
+                      ".ic v(xdut.xthreshold.xthr.d3) = 0.2\n.ic v(thr3) = 1.2\n.ic v(trim0_src) = 0\n"
+                      ".ic v(xdut.xthreshold.tap) = -1.5e-3\n")
+    target = tmp_path / "nodes.nodeset"
+    assert trim_bench.write_nodeset(source, target) == 6
+    assert target.read_text().splitlines() == [
+        ".nodeset v(xdut.csaout)=0.792781", ".nodeset v(shout)=0.45", ".nodeset v(xdut.xthreshold.xthr.d3)=0.2",
+        ".nodeset v(thr3)=1.2", ".nodeset v(trim0_src)=0", ".nodeset v(xdut.xthreshold.tap)=-0.0015"]
+
+
+@pytest.mark.parametrize("text", ["", "* only a title\n", ".ic v(shout) = oops\n", "garbage\n"])
+def test_garbled_or_empty_node_voltages_fail(tmp_path, text):
+    source = tmp_path / "nodes.txt"
+    source.write_text(text)
+    with pytest.raises(ValueError):
+        trim_bench.write_nodeset(source, tmp_path / "out.nodeset")
+    with pytest.raises(ValueError):
+        trim_bench.write_nodeset(tmp_path / "absent.txt", tmp_path / "out.nodeset")
+
+
+def test_operating_point_within_10_mv_of_the_transient_passes():
+    figures = {"op_csaout": 0.7928, "tran_csaout": 0.7950, "op_shout": 0.4510, "tran_shout": 0.4419}
+    trim_bench.check_operating_point("gain", figures, ["csaout", "shout"])
+
+
+@pytest.mark.parametrize("node, offset", [("csaout", 0.0102), ("csaout", -0.0102), ("shout", 0.0102),
+                                          ("shout", -0.0102), ("shout", float("nan"))])
+def test_operating_point_off_the_transient_fails(node, offset):
+    figures = {"op_csaout": 0.79, "tran_csaout": 0.79, "op_shout": 0.45, "tran_shout": 0.45}
+    figures[f"op_{node}"] += offset
+    with pytest.raises(RuntimeError, match=node):
+        trim_bench.check_operating_point("gain", figures, ["csaout", "shout"])
+
+
+def test_operating_point_not_printed_fails():
+    with pytest.raises(RuntimeError, match="op_shout"):
+        trim_bench.check_operating_point("gain", {"tran_shout": 0.45}, ["shout"])
+
+
+def test_operating_point_lines_print_each_node():
+    text = trim_bench.operating_point_lines([("csaout", "v(xdut.csaout)"), ("shout", "v(shout)")])
+    assert text.splitlines() == ["op", "let op_csaout = v(xdut.csaout)", "print op_csaout",
+                                 "let op_shout = v(shout)", "print op_shout"]
+
+
+@pytest.mark.parametrize("line, factor, expected", [
+    ("tran 5n 9.8e-06 0 10n", 2, "tran 2.5n 9.8e-06 0 5n"),
+    ("tran 2n 0.6u", 4, "tran 0.5n 0.6u"),
+])
+def test_retry_shortens_the_step_and_the_largest_step(line, factor, expected):
+    assert trim_bench.TRAN_LINE.sub(lambda match: trim_bench.shorter_steps(match, factor), line) == expected
+
+
+def test_search_without_the_trip_gives_the_code_alone(tmp_path):
+    sample = FakeSearch(tmp_path, search_waves())
+    assert sample.search({"sens_mv_per_fc": 3.0}, trip=False) == (17, None)
