@@ -4,7 +4,7 @@ import re
 
 from benches.model_compare import NOMINAL_PAD, PULSES, STOP
 from benches.model_groups import device_groups, probe_lines, read_probes
-from benches.trim_bench import Sample, operating_point_lines, parse_figures, read_waves
+from benches.trim_bench import Sample, operating_point_lines, parse_figures, read_waves, write_nodeset
 from model.channel import PULSE_FALL, PULSE_RISE
 
 PADS = (5e-12, 20e-12, 30e-12)
@@ -16,7 +16,6 @@ NEWTON_OPTIONS = ".options noopiter=0"
 NODES = "front_nodes.txt"
 FRONT_NODESETS = "front_nodesets.sp"
 DISC_NODESETS = "disc_nodesets.sp"
-NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 # code inputs and the dac switches they drive get no nodeset, because Newton does not flip an
 # inverter held at the first deck's code
 CODE_NODE = re.compile(r"^(thr|trim)[0-4](_src)?$|^xthreshold\.(xthr|xtrim)\.(bb|d)[0-4]$")
@@ -89,27 +88,6 @@ def alter_code(prefix, code, vdd):
     return "\n".join(f"alter v{prefix}{bit} dc={vdd if (code >> bit) & 1 else 0.0}" for bit in range(5))
 
 
-def write_nodesets(source, target, keep=lambda node: True):
-    """Turn the '.ic v(node) = value' lines of wrnodev into .nodeset lines, for the nodes kept."""
-    try:
-        lines = source.read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"{source}: {error}") from error
-    nodesets = []
-    for line in lines:
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = NODE_VOLTAGE.match(line)
-        if not match:
-            raise ValueError(f"{source}: cannot read '{line}'")
-        if keep(match.group(1)):
-            nodesets.append(f".nodeset v({match.group(1)})={float(match.group(2)):.9g}")
-    if not nodesets:
-        raise ValueError(f"{source}: no node voltages")
-    target.write_text("\n".join(nodesets) + "\n")
-    return len(nodesets)
-
-
 class Bench(Sample):
     """The trim bench's environment and .spiceinit, with the model's own decks."""
 
@@ -148,9 +126,9 @@ class Bench(Sample):
     def operating_point(self):
         self.run("operating_point", self.deck(
             "operating point of the front end", self.front_body(), f"op\nwrnodev {NODES}"))
-        write_nodesets(self.folder / NODES, self.folder / FRONT_NODESETS,
+        write_nodeset(self.folder / NODES, self.folder / FRONT_NODESETS,
                        lambda node: not CODE_NODE.match(node))
-        write_nodesets(self.folder / NODES, self.folder / DISC_NODESETS,
+        write_nodeset(self.folder / NODES, self.folder / DISC_NODESETS,
                        lambda node: DISC_NODE.match(node) and not CODE_NODE.match(node))
 
     def front_end(self, groups):

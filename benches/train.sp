@@ -42,10 +42,11 @@ chitload hit 0 20f
 
 .csparam supply={vdd}
 .control
-* ngspice drops trtol to 1 with XSPICE devices present unless told otherwise
+* ngspice drops trtol to 1 with XSPICE devices present unless told otherwise; steps over 5 ns
+* then stalled the co-simulation
 set xtrtol=7
 save hit done shout trim4 trim3 trim2 trim1 trim0
-tran 4n 13u 0 10n
+tran 4n 13u 0 5n
 wrdata hits.txt v(hit) v(done) v(shout)
 let done_level = v(done)/supply
 meas tran t_done when done_level=0.5 rise=1

@@ -23,7 +23,7 @@ DONE_TIME = 7.354e-6
 NOISE_START = 0.2e-6
 NOISE_QUIET_FROM = 6.66e-6
 NOISE_FADE = 300e-9
-SEARCH_RAMP_START = 8.0e-6
+SEARCH_RAMP_START = 7.8e-6
 BASELINE_WINDOW = 400e-9
 # the untrimmed trip lies near 6 fC, and a slow ramp to it would pile enough charge on Cf to
 # push csaout out of its range at the fast corner; the figure is read from shout at the trip,
@@ -57,7 +57,9 @@ rvref vref_src vref 100
 """
 
 
-# ngspice drops trtol from 7 to 1 in any circuit with an XSPICE device, unless xtrtol sets it
+# ngspice drops trtol from 7 to 1 in any circuit with an XSPICE device, unless xtrtol sets it;
+# with trtol 7, steps of 10 ns stalled the co-simulation with 'timestep too small', so the
+# search keeps a largest step of 5 ns
 COSIMULATION_TOLERANCE = "set xtrtol=7\n"
 
 
@@ -120,8 +122,8 @@ def nodeset_name(temp):
     return f"operating_point_{temp:g}c.nodeset"
 
 
-def write_nodeset(source, target):
-    """Turn the '.ic v(node) = value' lines that wrnodev writes into .nodeset lines."""
+def write_nodeset(source, target, keep=lambda node: True):
+    """Turn the '.ic v(node) = value' lines that wrnodev writes into .nodeset lines, for the nodes kept."""
     try:
         lines = Path(source).read_text().splitlines()
     except OSError as error:
@@ -133,7 +135,8 @@ def write_nodeset(source, target):
         match = NODE_VOLTAGE.match(line)
         if not match:
             raise ValueError(f"{source}: cannot read '{line}'")
-        nodesets.append(f".nodeset v({match.group(1)})={float(match.group(2)):.9g}")
+        if keep(match.group(1)):
+            nodesets.append(f".nodeset v({match.group(1)})={float(match.group(2)):.9g}")
     if not nodesets:
         raise ValueError(f"{source}: no node voltages")
     Path(target).write_text("\n".join(nodesets) + "\n")
@@ -265,18 +268,18 @@ class Sample:
         return "\n".join(lines + [CHANNEL.format(root=self.root, vdd=self.vdd, detector=detector), body,
                                   ".control", control, ".endc", ".end", ""])
 
-    def operating_point(self, temp, trim=16):
+    def operating_point(self, temp):
         """The sample's operating point at code 31, solved by gmin stepping, as nodesets for later decks.
 
         A plain Newton solve from zero can end in the csa's power-up state, and gmin stepping
-        takes about 2000 iterations, so it is solved once at each temperature and every later
-        deck there starts from it. Newton converges from it in a few iterations at the same
-        codes; at other codes it may not, and ngspice then falls back to gmin stepping.
+        takes over a thousand iterations, so it is solved once and the later decks at 27 C start
+        from it. Newton converges from it in a few iterations at the same codes; at other codes
+        it may not, and ngspice then falls back to gmin stepping.
         """
         name = f"operating_point_{temp:g}c"
         self.run(name, self.deck(
-            f"operating point at threshold code 31, trim {trim} and {temp} c", temp,
-            code_sources("thr", 31, self.vdd) + "\n" + code_sources("trim", trim, self.vdd) + "\nvrst rst_en 0 0\n",
+            f"operating point at threshold code 31, trim 16 and {temp} c", temp,
+            code_sources("thr", 31, self.vdd) + "\n" + code_sources("trim", 16, self.vdd) + "\nvrst rst_en 0 0\n",
             f"op\nwrnodev {name}.nodes\n", follower=False))
         write_nodeset(self.folder / f"{name}.nodes", self.folder / nodeset_name(temp))
 
@@ -315,7 +318,7 @@ class Sample:
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         return result
 
-    def gain(self, name, temp, trim, noise):
+    def gain(self, name, temp, trim, noise, follower=True):
         """Peak gain for 10 fC at threshold code 31, with the noise at shout where asked.
 
         At a lower code the discriminator fires during the pulse, and its edge kicks shout.
@@ -336,13 +339,13 @@ class Sample:
             f"gain for 10 fc at {temp} c", temp,
             code_sources("thr", 31, self.vdd) + "\n" + code_sources("trim", trim, self.vdd)
             + "\nvrst rst_en 0 0\niin qin 0 pwl(0 0 0.3u 0 0.33u 181.8n 0.41u 0)\n",
-            control, detector="vdetector detector_return 0 dc 0 ac 1"))
+            control, detector="vdetector detector_return 0 dc 0 ac 1", follower=follower))
         if noise:
             check_operating_point(name, figures, [node for node, _ in OPERATING_POINT_NODES])
         return figures
 
     def trip(self, name, temp, threshold, trim, offset_fc, sensitivity_mv_per_fc, stop, after="",
-             rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None, ramp_start=2e-6):
+             rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None, ramp_start=2e-6, follower=True):
         """Threshold in fC at fixed codes, by a ramp from offset_fc, with the baseline just before."""
         ramp = ramp_current(ramp_start, offset_fc, sensitivity_mv_per_fc * 1e-3, stop, rate_mv_per_us)
         trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
@@ -353,7 +356,7 @@ class Sample:
             + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n" + trip_element,
             trip_command + f"save shout hit trip xdut.vthr\ntran 5n {stop}\ndelete all\n"
             f"meas tran baseline avg v(shout) from={ramp_start - 0.5e-6:.6e} to={ramp_start:.6e}\n"
-            f"wrdata {name}.txt v(shout) v(hit)\n" + after))
+            f"wrdata {name}.txt v(shout) v(hit)\n" + after, follower=follower))
         time, shout, hit = read_waves(self.folder / f"{name}.txt")
         charge = trip_charge(time, shout, hit, ramp_start, self.vdd, figures["baseline"],
                              sensitivity_mv_per_fc)
@@ -362,11 +365,11 @@ class Sample:
     def probe(self, gain):
         """Threshold at code 1 with the trim at its centre, from the trip at code 6 less five steps."""
         code6, figures = self.trip(
-            "probe", SEARCH_TEMP, 6, 16, 3.5, gain["sens_mv_per_fc"], 3.8e-6,
-            "meas tran vthr_code1 avg v(xdut.vthr) from=0.9u to=1.2u\n"
-            "meas tran vthr_code6 avg v(xdut.vthr) from=1.7u to=2u\n",
-            rate_mv_per_us=UNTRIMMED_RAMP_MV_PER_US,
-            threshold_sources=code_sequence_sources("thr", ((0.0, 6), (0.5e-6, 1), (1.2e-6, 6)), self.vdd))
+            "probe", SEARCH_TEMP, 6, 16, 3.5, gain["sens_mv_per_fc"], 3.4e-6,
+            "meas tran vthr_code1 avg v(xdut.vthr) from=0.5u to=0.8u\n"
+            "meas tran vthr_code6 avg v(xdut.vthr) from=1.3u to=1.6u\n",
+            rate_mv_per_us=UNTRIMMED_RAMP_MV_PER_US, ramp_start=1.6e-6,
+            threshold_sources=code_sequence_sources("thr", ((0.0, 6), (0.1e-6, 1), (0.8e-6, 6)), self.vdd))
         # five code steps of this sample, from vthr at rest at codes 1 and 6
         step_fc = (figures["vthr_code1"] - figures["vthr_code6"]) * 1e3 / gain["sens_mv_per_fc"]
         return code6 - step_fc
@@ -419,7 +422,7 @@ class Sample:
             + self.logic_subcircuit() + "\nchitload hit 0 20f\n" + ramp,
             COSIMULATION_TOLERANCE + trip_command
             + "save shout hit xdut.rst trip done trim0 trim1 trim2 trim3 trim4\n"
-            f"tran 5n {stop:.6e} 0 10n\ndelete all\n"
+            f"tran 5n {stop:.6e} 0 5n\ndelete all\n"
             f"let done_level = v(done)/{self.vdd}\n"
             "meas tran t_done when done_level=0.5 rise=1\n"
             f"let trim_level = (v(trim4)*16+v(trim3)*8+v(trim2)*4+v(trim1)*2+v(trim0))/{self.vdd}\n"
@@ -440,10 +443,14 @@ class Sample:
         return code, trimmed
 
     def measure(self, code):
-        self.operating_point(self.temp, code)
-        gain = self.gain("hot_gain", self.temp, code, noise=False)
+        """Trimmed threshold at code 1 at the sample's own temperature, with the search's code.
+
+        Both decks solve their operating points by gmin stepping, because Newton from an
+        operating point at other codes converged no better and a deck of its own costs more.
+        """
+        gain = self.gain("hot_gain", self.temp, code, noise=False, follower=False)
         charge, _ = self.trip("measure", self.temp, 1, code, 0.0, gain["sens_mv_per_fc"], 3.5e-6,
-                              ramp_start=1e-6)
+                              ramp_start=1e-6, follower=False)
         return charge
 
 

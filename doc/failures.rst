@@ -329,7 +329,11 @@ Smooth clock stalling the co-simulation
    tt_1p20V_27C then stopped with 'timestep too small' (cause unrecorded) at 1.54 us, on the
    step before a clock edge, and one trim search stopped the same way. A step that spans an
    edge of the logic's input appears to make the event queue reach back in time, which the
-   Icarus co-simulation cannot follow. The benches keep the pulse clock.
+   Icarus co-simulation cannot follow. The benches keep the pulse clock. With the pulse clock,
+   xtrtol at 7 and a largest step of 10 ns, the search stalled the same way in 9 of 80 trim
+   runs of one CI run (each then repeated, one twice) and the hit train at ss_1p08V_m40C with
+   30 pF. All nine stalled searches ran through with a largest step of 5 ns, as did 16 others,
+   so the co-simulated decks keep 5 ns.
 
 Tolerances lowered for the co-simulated logic
    ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device, so the decks with
@@ -407,7 +411,9 @@ Input offset of the discriminator
 
 Timestep too small in the hysteresis bench
    With the 44-unit stack the hyst bench stopped with 'timestep too small' at the decision at
-   ss_1p08V_m40C. A largest step of 0.4 ns in place of 0.5 ns runs, as does trtol=1.
+   ss_1p08V_m40C. A largest step of 0.4 ns in place of 0.5 ns runs, as does trtol=1. With the
+   52-unit stack of the drawn disc, 1.6 ns runs at the four corners and moves the ratio by at
+   most 0.0003 from 0.4 ns, at a third of the time, so the bench now uses 1.6 ns.
    In the CI run of the first extracted channel, the start-up bench at ff_1p32V_m40C and
    sample 12 of the pedestal bench stopped the same way. Both decks now set trtol=1, which ran
    them at no measurable cost.

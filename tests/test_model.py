@@ -409,10 +409,10 @@ def test_nodesets_from_wrnodev(tmp_path):
     source.write_text("* Intermediate Transient Solution\n.ic v(csaout) = 0.793441\n.ic v(thr0) = 1.2\n"
                       ".ic v(xthreshold.xthr.bb0) = 0\n.ic v(xdisc.a) = 3.5e-01\n")
     target = tmp_path / "nodesets.sp"
-    count = model_decks.write_nodesets(source, target, lambda node: not model_decks.CODE_NODE.match(node))
+    count = model_decks.write_nodeset(source, target, lambda node: not model_decks.CODE_NODE.match(node))
     assert count == 2
     assert target.read_text() == ".nodeset v(csaout)=0.793441\n.nodeset v(xdisc.a)=0.35\n"
-    count = model_decks.write_nodesets(source, target, lambda node: bool(model_decks.DISC_NODE.match(node)))
+    count = model_decks.write_nodeset(source, target, lambda node: bool(model_decks.DISC_NODE.match(node)))
     assert target.read_text().splitlines() == [".nodeset v(xthreshold.xthr.bb0)=0", ".nodeset v(xdisc.a)=0.35"]
 
 
@@ -420,12 +420,12 @@ def test_nodesets_fail_on_a_garbled_or_missing_file(tmp_path):
     source = tmp_path / "nodes.txt"
     source.write_text(".ic v(csaout) = high\n")
     with pytest.raises(ValueError, match="cannot read"):
-        model_decks.write_nodesets(source, tmp_path / "out.sp")
+        model_decks.write_nodeset(source, tmp_path / "out.sp")
     source.write_text("* nothing solved\n")
     with pytest.raises(ValueError, match="no node"):
-        model_decks.write_nodesets(source, tmp_path / "out.sp")
+        model_decks.write_nodeset(source, tmp_path / "out.sp")
     with pytest.raises(ValueError):
-        model_decks.write_nodesets(tmp_path / "missing.txt", tmp_path / "out.sp")
+        model_decks.write_nodeset(tmp_path / "missing.txt", tmp_path / "out.sp")
 
 
 def test_code_nodes_are_only_the_code_inputs_and_their_switches():
