@@ -42,9 +42,9 @@ chitload hit 0 20f
 
 .csparam supply={vdd}
 .control
-* ngspice drops trtol to 1 with XSPICE devices present unless told otherwise; steps over 5 ns
-* then stalled the co-simulation
-set xtrtol=7
+* ngspice drops trtol to 1 with XSPICE devices present unless told otherwise; 7 and steps over
+* 5 ns stalled the co-simulation now and then
+set xtrtol=3
 save hit done shout trim4 trim3 trim2 trim1 trim0
 tran 4n 13u 0 5n
 wrdata hits.txt v(hit) v(done) v(shout)

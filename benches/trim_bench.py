@@ -58,9 +58,8 @@ rvref vref_src vref 100
 
 
 # ngspice drops trtol from 7 to 1 in any circuit with an XSPICE device, unless xtrtol sets it;
-# with trtol 7, steps of 10 ns stalled the co-simulation with 'timestep too small', so the
-# search keeps a largest step of 5 ns
-COSIMULATION_TOLERANCE = "set xtrtol=7\n"
+# at 7 the co-simulation stalled now and then with 'timestep too small', at 3 it has not
+COSIMULATION_TOLERANCE = "set xtrtol=3\n"
 
 
 def shorter_steps(match, factor):
@@ -345,7 +344,8 @@ class Sample:
         return figures
 
     def trip(self, name, temp, threshold, trim, offset_fc, sensitivity_mv_per_fc, stop, after="",
-             rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None, ramp_start=2e-6, follower=True):
+             rate_mv_per_us=RAMP_MV_PER_US, threshold_sources=None, ramp_start=2e-6, follower=True,
+             largest_step="5n"):
         """Threshold in fC at fixed codes, by a ramp from offset_fc, with the baseline just before."""
         ramp = ramp_current(ramp_start, offset_fc, sensitivity_mv_per_fc * 1e-3, stop, rate_mv_per_us)
         trip_element, trip_command = stop_at_trip(ramp_start, self.vdd)
@@ -354,7 +354,7 @@ class Sample:
             (threshold_sources or code_sources("thr", threshold, self.vdd)) + "\n"
             + code_sources("trim", trim, self.vdd)
             + f"\nvrst rst_en 0 0\niin qin 0 {ramp}\n" + trip_element,
-            trip_command + f"save shout hit trip xdut.vthr\ntran 5n {stop}\ndelete all\n"
+            trip_command + f"save shout hit trip xdut.vthr\ntran 5n {stop} 0 {largest_step}\ndelete all\n"
             f"meas tran baseline avg v(shout) from={ramp_start - 0.5e-6:.6e} to={ramp_start:.6e}\n"
             f"wrdata {name}.txt v(shout) v(hit)\n" + after, follower=follower))
         time, shout, hit = read_waves(self.folder / f"{name}.txt")
@@ -368,7 +368,7 @@ class Sample:
             "probe", SEARCH_TEMP, 6, 16, 3.5, gain["sens_mv_per_fc"], 3.4e-6,
             "meas tran vthr_code1 avg v(xdut.vthr) from=0.5u to=0.8u\n"
             "meas tran vthr_code6 avg v(xdut.vthr) from=1.3u to=1.6u\n",
-            rate_mv_per_us=UNTRIMMED_RAMP_MV_PER_US, ramp_start=1.6e-6,
+            rate_mv_per_us=UNTRIMMED_RAMP_MV_PER_US, ramp_start=1.6e-6, largest_step="10n",
             threshold_sources=code_sequence_sources("thr", ((0.0, 6), (0.1e-6, 1), (0.8e-6, 6)), self.vdd))
         # five code steps of this sample, from vthr at rest at codes 1 and 6
         step_fc = (figures["vthr_code1"] - figures["vthr_code6"]) * 1e3 / gain["sens_mv_per_fc"]

@@ -54,8 +54,9 @@ rfine fine 0 1k
 
 .csparam supply={vdd}
 .control
-* ngspice drops trtol to 1 with XSPICE devices present unless told otherwise
-set xtrtol=7
+* ngspice drops trtol to 1 with XSPICE devices present unless told otherwise; 7 stalled the
+* co-simulation now and then
+set xtrtol=3
 save hit done
 * steps over 5 ns stalled the co-simulation
 tran 1n 9.5u 0 5n

@@ -405,8 +405,7 @@ tt_1p20V_27C:
 - Largest steps. The gain, sensitivity, noise, linearity, pedestal and pile-up decks ran with a
   largest step of 1 ns; 2 ns moves their figures by less than 0.02 % (linearity by up to 0.013
   points). The hysteresis bench ran at 0.4 ns; 1.6 ns moves its ratio by at most 0.0003 at the
-  four corners. The search runs at 5 ns between the clock's breakpoints (10 ns stalled the
-  co-simulation). The walk bench ran at 1 ns throughout; it now runs at 5 ns with a time point
+  four corners. The search and the hit train run at 5 ns between the clock's breakpoints. The walk bench ran at 1 ns throughout; it now runs at 5 ns with a time point
   every nanosecond while each pulse crosses the threshold, which gives 26.50 ns at tt against
   26.58 ns at 1 ns and 26.50 ns at 0.5 ns.
 - Windows. The sensitivity, noise and linearity pulses start at 0.5 us in place of 2 us, with
@@ -414,6 +413,6 @@ tt_1p20V_27C:
   search's end at done, and the untrimmed threshold is measured at 27 C only, where its rows
   are.
 - Co-simulation. ngspice lowers trtol to 1 in a circuit with an XSPICE device; the search,
-  train and walk set xtrtol to 7.
+  train and walk set xtrtol to 3 (7 stalled them now and then).
 - The search's noise record uses 20 ns samples up to 17 MHz, in place of 10 ns up to 35 MHz,
   with the same rms at shout.

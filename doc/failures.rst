@@ -329,17 +329,17 @@ Smooth clock stalling the co-simulation
    tt_1p20V_27C then stopped with 'timestep too small' (cause unrecorded) at 1.54 us, on the
    step before a clock edge, and one trim search stopped the same way. A step that spans an
    edge of the logic's input appears to make the event queue reach back in time, which the
-   Icarus co-simulation cannot follow. The benches keep the pulse clock. With the pulse clock,
-   xtrtol at 7 and a largest step of 10 ns, the search stalled the same way in 9 of 80 trim
-   runs of one CI run (each then repeated, one twice) and the hit train at ss_1p08V_m40C with
-   30 pF. All nine stalled searches ran through with a largest step of 5 ns, as did 16 others,
-   so the co-simulated decks keep 5 ns.
+   Icarus co-simulation cannot follow. The benches keep the pulse clock.
 
 Tolerances lowered for the co-simulated logic
    ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device, so the decks with
-   the trim logic ran with seven times the truncation accuracy of the others. They now set
-   xtrtol to 7, which took the search's iterations down by about a fifth with the same trim
-   codes. The walk bench keeps its 1 ns step, because 2 ns moved the walk by 0.3 ns.
+   the trim logic ran with seven times the truncation accuracy of the others. Set back to 7
+   with xtrtol and a largest step of 10 ns, the search stalled with 'timestep too small' (cause
+   unrecorded) in 9 of 80 trim runs of one CI run, each then repeated, and the hit train at
+   ss_1p08V_m40C with 30 pF. All nine stalled searches ran through with a largest step of 5 ns,
+   as did 16 others, but the next CI run stalled the hit train at ss_1p08V_m40C with 5 pF at
+   5 ns. With xtrtol at 3 and 5 ns both hit trains ran through, and the searches had run
+   through at 3 and 10 ns, so the co-simulated decks use 3 and 5 ns.
 
 Drawn core
 ----------

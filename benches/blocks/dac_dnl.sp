@@ -24,7 +24,7 @@ xdut vdd 0 sink sref iref b0 b1 b2 b3 b4 idac5
 .csparam step={step}
 .control
 save sink i(vsense)
-tran 1n 6.4u
+tran 1n 6.4u 0 5n
 
 * each code read just before the next edge
 let current = vector(32)
