@@ -43,7 +43,7 @@ ren en_src rst_en 1k
 xreset vdd vss hit rst_en rst rstb reset_delay
 
 * 10 fc drawn out of qin
-iin qin vss pwl(0 0 2u 0 2.03u 181.8n 2.11u 0)
+iin qin vss pwl(0 0 1.5u 0 1.53u 181.8n 1.61u 0)
 
 * wire loads as in the channel
 xwqin qin vss cparasitic c=50f
@@ -61,7 +61,7 @@ xwrstb rstb vss cparasitic c=15f
 
 .control
 save shout qin csaout
-tran 2n 2.6u
+tran 2n 2.1u
 
 * rest state
 let across = v(qin) - v(csaout)
@@ -70,12 +70,12 @@ meas tran offset avg across from=0.1u to=0.3u
 * reset cycle, from the hit to well past the switch opening
 * the start is part of the window, so neither excursion can come out negative
 meas tran start find v(shout) at=0.3u
-meas tran low min v(shout) from=0.3u to=1.9u
-meas tran high max v(shout) from=0.3u to=1.9u
+meas tran low min v(shout) from=0.3u to=1.4u
+meas tran high max v(shout) from=0.3u to=1.4u
 
 * gain
-meas tran base10 avg v(shout) from=1.8u to=2u
-meas tran bottom10 min v(shout) from=2u to=2.5u
+meas tran base10 avg v(shout) from=1.3u to=1.5u
+meas tran bottom10 min v(shout) from=1.5u to=2u
 let mv_per_fc = (base10 - bottom10)*1e3/10
 
 let pedestal_fc = (start - low)*1e3/mv_per_fc

@@ -58,8 +58,9 @@ rvref vref_src vref 100
 
 
 # ngspice drops trtol from 7 to 1 in any circuit with an XSPICE device, unless xtrtol sets it;
-# at 7 the co-simulation stalled now and then with 'timestep too small', at 3 it has not
-COSIMULATION_TOLERANCE = "set xtrtol=3\n"
+# at 7 the co-simulation stalls now and then with 'timestep too small', and a stalled search
+# is run again by the retries below
+COSIMULATION_TOLERANCE = "set xtrtol=7\n"
 
 
 def shorter_steps(match, factor):
@@ -247,6 +248,7 @@ class Sample:
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
+        self.process = environ["SIGNOFF_PROCESS"]
         # a run without mismatch has an empty seed, and its noise record then takes seed 1
         self.seed = int(environ.get("SIGNOFF_SEED") or "1")
         self.write_spiceinit()
@@ -460,8 +462,8 @@ def main():
         at_search_temp = abs(sample.temp - SEARCH_TEMP) < 0.01
         sample.operating_point(SEARCH_TEMP)
         gain = sample.gain("gain", SEARCH_TEMP, 16, noise=True)
-        # the threshold before trim is a figure of the search temperature alone
-        untrimmed = sample.probe(gain) if at_search_temp else None
+        # the threshold before trim is a row of typical process at the search temperature alone
+        untrimmed = sample.probe(gain) if at_search_temp and sample.process == "tt" else None
         code, trimmed = sample.search(gain, trip=at_search_temp)
         if not at_search_temp:
             trimmed = sample.measure(code)

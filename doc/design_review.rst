@@ -302,7 +302,7 @@ README names, unless a run is named.
      - figures carry a kick
      - Every bench that reads a gain sets code 31. At tt_1p20V_27C the sensitivity moved from
        2.91 to @SENS_TT@ mV/fC and the linearity error at 20 / 30 pF from 1.33 / 1.29 % to
-       @LIN_TT@ %; the other corners are in the closing table of the README's run.
+       @LIN_TT@ %; the other corners are in the README's results table.
      - sensitivity, enc, linearity rows; trim bench
    * - R6.2
      - The noise deck's .noise and the small-signal runs of the trim and model benches solved
@@ -361,8 +361,12 @@ README names, unless a run is named.
      - SETTLE is 4, so the first counted sample is taken 300 ns after the step, 0.03 mV from
        the final value at tt and 0.05 mV at ss_1p08V_85C. The search now takes 73 clocks. The
        RTL's constants are sized to their counters, and Verilator -Wall --lint-only is clean.
-       The budget script's searches (five noise seeds on each of six samples) ended
-       @BIAS_BEFORE@ and @BIAS_AFTER@ codes from the best code on average, before and after.
+       scripts/trim_budget.py ran five noise seeds on each of six mismatch samples (three at
+       tt_1p20V_27C, three at ss_1p08V_85C) with the trim bench of ca653a8 and of 218be1b. The
+       30 searches ended 0.57 codes below the code nearest the baseline on average before (15
+       low, two of them by two codes, none high) and 0.37 codes below after (12 low, one high).
+       The rest is the majority's own bias: a code whose trip lies just above the baseline fires
+       in fewer than five of eight samples (datasheet, section "Trimmed spread").
      - trim_logic_bench and trim rows; trimmed-spread budget in the datasheet
    * - R6.9
      - The co-simulation deck repeated the RTL's reset values (threshold 31, trim 16) in its

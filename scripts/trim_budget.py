@@ -66,12 +66,13 @@ def reference_code(vthr, baseline, margin=OFFSET_MARGIN):
 
 
 class Budget:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, process="tt"):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.vdd = vdd
+        self.process = process
 
     def sample(self, name, seed):
         folder = self.folder / name
@@ -79,7 +80,8 @@ class Budget:
         return trim_bench.Sample({
             "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(self.header),
             "SIGNOFF_NETLIST": str(self.netlist), "SIGNOFF_VDD": str(self.vdd),
-            "SIGNOFF_TEMP": str(trim_bench.SEARCH_TEMP), "SIGNOFF_SEED": str(seed)})
+            "SIGNOFF_TEMP": str(trim_bench.SEARCH_TEMP), "SIGNOFF_SEED": str(seed),
+            "SIGNOFF_PROCESS": self.process})
 
     def sweep(self, sample):
         """vthr at rest for every trim code at threshold code 0, shout before the sweep, and
