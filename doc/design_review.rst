@@ -301,8 +301,8 @@ README names, unless a run is named.
        of the 10 fC peak. The trim bench read its gain at code 6 with the same kick.
      - figures carry a kick
      - Every bench that reads a gain sets code 31. At tt_1p20V_27C the sensitivity moved from
-       2.91 to @SENS_TT@ mV/fC and the linearity error at 20 / 30 pF from 1.33 / 1.29 % to
-       @LIN_TT@ %; the other corners are in the README's results table.
+       2.91 to 2.89 mV/fC and the linearity error at 20 / 30 pF from 1.33 / 1.29 % to
+       1.92 / 1.76 %; the other corners are in the README's results table.
      - sensitivity, enc, linearity rows; trim bench
    * - R6.2
      - The noise deck's .noise and the small-signal runs of the trim and model benches solved
@@ -349,7 +349,7 @@ README names, unless a run is named.
    * - R6.7
      - The power row left out vref's draw, about 14 uA at 0.6 V.
      - understated power
-     - The power bench adds vref's power. At tt_1p20V_27C the row reads @POWER_TT@ mW against
+     - The power bench adds vref's power. At tt_1p20V_27C the row reads 0.835 mW against
        0.826 mW.
      - power row
    * - R6.8
@@ -399,8 +399,8 @@ CI time
 ~~~~~~~
 
 The CI run of ca653a8 took 12,341 s of user CPU, 11,315 s on two cores, of which the trim
-bench's 80 runs took about 8,000 s. The run that the README names took @CPU_AFTER@ s, with no
-row, corner, sample or seed dropped. The costs that were cut, each measured on one deck at
+bench's 80 runs took about 8,000 s. The run that the README names took 6,466 s on eight cores,
+with no row, corner, sample or seed dropped, and the trim bench's 80 runs about 3,700 s. The costs that were cut, each measured on one deck at
 tt_1p20V_27C:
 
 - Operating points. Gmin stepping from zero took about 2000 iterations (4 s) in every deck. The
@@ -416,7 +416,8 @@ tt_1p20V_27C:
   the same figures to the last printed digit at tt. Runs at another temperature than the
   search's end at done, and the untrimmed threshold is measured at 27 C only, where its rows
   are.
-- Co-simulation. ngspice lowers trtol to 1 in a circuit with an XSPICE device; the search,
-  train and walk set xtrtol to 3 (7 stalled them now and then).
+- Co-simulation. ngspice lowers trtol to 1 in a circuit with an XSPICE device; the search sets
+  xtrtol to 7 and repeats a stalled run, the train and walk set it to 3 (7 stalled them now and
+  then).
 - The search's noise record uses 20 ns samples up to 17 MHz, in place of 10 ns up to 35 MHz,
   with the same rms at shout.

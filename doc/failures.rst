@@ -338,8 +338,9 @@ Tolerances lowered for the co-simulated logic
    unrecorded) in 9 of 80 trim runs of one CI run, each then repeated, and the hit train at
    ss_1p08V_m40C with 30 pF. All nine stalled searches ran through with a largest step of 5 ns,
    as did 16 others, but the next CI run stalled the hit train at ss_1p08V_m40C with 5 pF at
-   5 ns. With xtrtol at 3 and 5 ns both hit trains ran through, and the searches had run
-   through at 3 and 10 ns, so the co-simulated decks use 3 and 5 ns.
+   5 ns. With xtrtol at 3 and 5 ns both hit trains ran through, so the hit train and the walk
+   bench use 3 and 5 ns. The trim bench's search keeps 7 and 5 ns, which is 5 % faster, because
+   the bench repeats a stalled search with a shorter step.
 
 Drawn core
 ----------

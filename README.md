@@ -28,47 +28,46 @@ ngspice on a netlist in which the discriminator and both idac5 are their extract
 (capacitance only, with mismatch) and every other block is its schematic with estimated wire
 loads. "Model" figures are from the Python model in model/, whose parameters the model bench
 takes from block runs of that netlist at the same corner. Every figure below was made by
-`.ci/run` of 2026-12-22 on a clean clone of commit f881174, which took 1794 s on 8 cores (its
-reports are build/signoff/*/report.json); the circuit figures equal those of the earlier CI run
-of cd623b6, as the circuits have not changed since. signoff's own table prints "on the
-schematic" for the channel's rows, although each run's netlist (its cells.spice) holds the
-extracted disc and idac5. All three configurations gave SIGNOFF PASS, every planted fault was
-caught, and signoff/pending holds one open item of the project's own, the crossings of the
-ranges (doc/crossings.rst), which signoff does not judge.
+`.ci/run` of 2026-12-23 on a clean clone of commit b7179f5 with an empty HOME, which took
+878 s on 8 cores and 6,466 s of user CPU (its reports are build/signoff/*/report.json). All
+three configurations gave SIGNOFF PASS, and every planted fault was caught. signoff's own
+table prints "on the schematic" for the channel's rows, although each run's netlist (its
+cells.spice) holds the extracted disc and idac5. signoff/pending holds one open item of the
+project's own, the crossings of the ranges (doc/crossings.rst), which signoff does not judge.
+A run of the earlier commit 89e2e4a limited to two cores (taskset) took 62 minutes and 7,338 s
+of user CPU, against 7,252 s for commit c721dad on eight cores, so the CPU hardly depends on
+the number of cores. b7179f5 itself was not run on two cores.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source | status |
 |---|---|---|---|---|---|---|---|
-| sensitivity at 20 pF (mV/fC) | 2.4 to 3.6 | 2.91 | 2.73 | 2.85 | 3.02 | channel, disc and idac5 extracted | met |
-| sensitivity at 5 / 30 pF (mV/fC), own row | 2.4 to 3.6 | 3.26 / 2.71 | 3.08 / 2.54 | 3.16 / 2.66 | 3.37 / 2.81 | channel, disc and idac5 extracted | met |
-| ENC at 20 pF, estimate from .noise (e) | at most 1600 | 1387 | 1453 | 1119 | 1309 | channel, disc and idac5 extracted | met |
+| sensitivity at 20 pF (mV/fC) | 2.4 to 3.6 | 2.89 | 2.72 | 2.83 | 2.99 | channel, disc and idac5 extracted | met |
+| sensitivity at 5 / 30 pF (mV/fC), own row | 2.4 to 3.6 | 3.24 / 2.69 | 3.05 / 2.53 | 3.14 / 2.65 | 3.34 / 2.78 | channel, disc and idac5 extracted | met |
+| ENC at 20 pF, estimate from .noise (e) | at most 1600 | 1386 | 1454 | 1120 | 1311 | channel, disc and idac5 extracted | met |
 | hit train after the trim search, code 1, 20 pF (errors) | 0 | 0 | 0 | 0 | 0 | channel, disc and idac5 extracted | met |
 | hit train at 5 and 30 pF (errors), own row | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | channel, disc and idac5 extracted | met |
 | phase margin of the csa, 5 / 30 pF (deg) | at least 50 | 73.1 / 112.8 | 72.8 / 112.1 | 72.4 / 108.5 | 74.5 / 115.3 | channel, disc and idac5 extracted | met |
 | phase margin of the shaper's OTA (deg) | at least 50 | 88.5 | 89.9 | 91.3 | 86.8 | channel, disc and idac5 extracted | met |
 | bias start-up after the ramp's end (us) | at most 10 | 0 | 0 | 0 | 0 | channel, disc and idac5 extracted | met (90 % is reached during the 1 us ramp) |
-| power at rest (mW) | at most 1.5 at tt | 0.83 | | | | channel, disc and idac5 extracted | met |
-| linearity, 100 fC against ten times 10 fC, 20 / 30 pF (%), own row | at most 5 | 1.33 / 1.29 | 0.95 / 1.07 | 0.73 / 0.78 | 2.72 / 2.51 | channel, disc and idac5 extracted | met |
-| reset pedestal (fC), own row | at most 0.2 | 0.081 | 0.082 | 0.053 | 0.064 | channel, disc and idac5 extracted | met |
-| reset pedestal, 20 mismatch samples at tt (fC), own row | at most 0.2 | 0.059 to 0.118 | | | | channel, disc and idac5 extracted | met |
+| power at rest, vdd and vref (mW) | at most 1.5 at tt | 0.835 |  |  |  | channel, disc and idac5 extracted | met |
+| linearity, 100 fC against ten times 10 fC, 20 / 30 pF (%), own row | at most 5 | 1.92 / 1.76 | 1.46 / 1.46 | 1.26 / 1.22 | 3.64 / 3.34 | channel, disc and idac5 extracted | met |
+| reset pedestal (fC), own row | at most 0.2 | 0.082 | 0.082 | 0.053 | 0.064 | channel, disc and idac5 extracted | met |
+| reset pedestal, 20 mismatch samples at tt (fC), own row | at most 0.2 | 0.059 to 0.118 |  |  |  | channel, disc and idac5 extracted | met |
 | vsref step, codes 0 and 31 (mV), own row | less than 0.1 | 0.024 | 0.042 | 0.014 | 0.015 | channel, disc and idac5 extracted | met |
 | charge released by the switch (fC), own row | at least -0.2 | +0.149 | +0.113 | +0.093 | +0.154 | channel, disc and idac5 extracted | met |
 | hysteresis over threshold LSB, own row | at most 0.33 | 0.21 | 0.22 | 0.31 | 0.20 | channel, disc and idac5 extracted | met |
 | hit pulses on one slow crossing, own row | exactly 1 | 1 | 1 | 1 | 1 | channel, disc and idac5 extracted | met |
 | csa phase margin in reset, 5 / 30 pF (deg), own row | at least 45 | 71.6 / 97.9 | 71.7 / 100.9 | 71.5 / 100.5 | 72.5 / 95.7 | channel, disc and idac5 extracted | met |
 | reset of a 50 ns hit, switch closed (ns), own row | at least 60 | 277 | 359 | 332 | 212 | channel, disc and idac5 extracted | met |
-| reset delay (ns), own row | 120 to 300 | 199 | 252 | 241 | 155 | channel, disc and idac5 extracted | met |
-| csaout drift over three 40 fC hits at code 20 (mV), own row | at most 10 | 0.37 | 0.43 | 0.90 | 0.29 | channel, disc and idac5 extracted | met |
-| time walk 5 to 80 fC (ns), stretch | under 20 | 26.6 | 31.6 | 28.0 | 22.7 | channel, disc and idac5 extracted | not met, stretch (printed, gates nothing) |
-| model peak at 2, 20 and 80 fC against the transistors, worst (%) | at most 5 | 1.60 | 2.76 | 2.46 | 0.79 | model against channel, disc and idac5 extracted | met |
-| model untrimmed sigma (fC), and its ratio to the trim bench's at tt | ratio 0.70 to 1.67 | 0.574 (ratio 1.19) | 0.594 | 0.606 | 0.572 | model | met |
-| model trimmed sigma, 1000 channels (fC) | printed | 0.115 | 0.131 | 0.098 | 0.101 | model | |
-| model trim yield, within 0.5 fC of the mean (%) | printed | 100 | 100 | 100 | 100 | model | |
-| model baseline spread of shout, sigma (mV) | printed | 0.971 | 0.963 | 0.982 | 0.978 | model | |
-| model ENC at 20 pF (e) | printed | 1469 | 1523 | 1174 | 1408 | model | |
-| trim logic bench, failed checks | 0 | 0 | | | | Icarus | met |
-| trim logic reset test, unknown output bits | 0 | 0 | | | | Icarus | met |
-| trim logic setup and hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 4.671, 0.143 | | | | OpenROAD, routed | met |
-| trim logic router violations | 0 | 0 | | | | OpenROAD, routed | met |
+| reset delay (ns), own row | 120 to 300 | 199 | 252 | 240 | 155 | channel, disc and idac5 extracted | met |
+| csaout drift over three 40 fC hits at code 20 (mV), own row | at most 10 | 0.38 | 0.43 | 0.90 | 0.29 | channel, disc and idac5 extracted | met |
+| time walk 5 to 80 fC (ns), stretch | under 20 | 26.5 | 31.5 | 28.0 | 22.6 | channel, disc and idac5 extracted | not met, stretch (printed, gates nothing) |
+| model peak at 2, 20 and 80 fC against the transistors, worst (%) | at most 5 | 1.31 | 1.04 | 1.04 | 0.71 | model against channel, disc and idac5 extracted | met |
+| model untrimmed sigma (fC) | ratio to the trim bench's 0.70 to 1.67 | 0.577 | 0.605 | 0.615 | 0.567 | model | met |
+| model trimmed sigma, 1000 channels (fC) | printed | 0.112 | 0.132 | 0.088 | 0.097 | model |  |
+| model trim yield, within 0.5 fC of the mean (%) | printed | 100 | 100 | 100 | 100 | model |  |
+| model baseline spread of shout, sigma (mV) | printed | 0.971 | 0.963 | 0.982 | 0.978 | model |  |
+| model ENC at 20 pF (e) | printed | 1391 | 1456 | 1121 | 1314 | model |  |
+| model walk of an ideal comparator, 5 to 80 fC (ns) | printed | 25.3 | 30.1 | 24.6 | 20.9 | model |  |
 
 Trim search and thresholds, 20 fixed-seed mismatch samples at each corner (10 at each end of
 the temperature range), thresholds at code 1 referred through each sample's own gain, all from
@@ -76,18 +75,18 @@ the channel with the disc and idac5 extracted:
 
 | figure | limit | tt_1p20V_27C | ss_1p08V_85C at 27 C | ff_1p32V_m40C at 27 C | status |
 |---|---|---|---|---|---|
-| trimmed threshold, lowest to highest (fC) | | 0.73 to 1.03 | 0.74 to 1.08 | 0.75 to 1.05 | |
-| trimmed threshold, mean (fC) | | 0.91 | 0.93 | 0.89 | |
-| trimmed spread about the mean (fC) | at most 0.5 | 0.188 | 0.189 | 0.159 | met |
-| trimmed sigma (fC) | | 0.077 | 0.101 | 0.080 | |
-| untrimmed sigma (fC) | reported | 0.48 | 0.50 | 0.47 | |
-| untrimmed spread about the mean (fC) | reported | 0.92 | 0.93 | 0.91 | |
-| trimmed spread from -40 to 85 C (fC), stretch | 0.8 | 0.31 | | | stretch, printed only |
+| trimmed threshold, lowest to highest (fC) |  | 0.84 to 1.14 | 0.84 to 1.29 | 0.79 to 1.22 |  |
+| trimmed threshold, mean (fC) |  | 0.99 | 1.05 | 0.95 |  |
+| trimmed spread about the mean (fC) | at most 0.5 | 0.151 | 0.240 | 0.271 | met |
+| trimmed sigma (fC) |  | 0.087 | 0.114 | 0.112 |  |
+| untrimmed sigma (fC) | reported | 0.49 |  |  |  |
+| untrimmed spread about the mean (fC) | reported | 0.92 |  |  |  |
+| trimmed spread from -40 to 85 C (fC), stretch | 0.8 | 0.29 |  |  | stretch, printed only |
 
-The untrimmed figures at ss_1p08V_85C and ff_1p32V_m40C and the sigmas are read from the trim
-bench's output of the same run (each sample's untrimmed_fc); signoff's rows report the
-untrimmed threshold at tt only. The datasheet gives the trimmed spread's budget term by term,
-and doc/crossings.rst the crossings of the ranges, which run outside CI by `make crossings`.
+The trimmed sigmas are computed from the samples of signoff's rows in the same run. The
+untrimmed threshold is measured at tt_1p20V_27C alone, where its rows are. The datasheet gives
+the trimmed spread's budget term by term, and doc/crossings.rst the crossings of the ranges,
+which run outside CI by `make crossings`.
 
 The drawn blocks, each from its own configuration in the same run, on its extracted layout:
 
@@ -109,7 +108,7 @@ project. Each must fail its check there, and passes without the patch.
 | fault | slip | caught by |
 |---|---|---|
 | dac_return_to_ground | the DAC's steered-away current returns to ground instead of vsref | vsref_step row |
-| cf_slip | the csa's Cf drawn 25.8 um square, 1 pF instead of 0.5 pF | sensitivity row; it moves the model's sensitivity from 2.92 to 1.63 mV/fC and its untrimmed sigma from 0.57 to 1.03 fC at tt (one model bench run on a patched copy) |
+| cf_slip | the csa's Cf drawn 25.8 um square, 1 pF instead of 0.5 pF | sensitivity row; it moves the model's sensitivity from 2.90 to 1.62 mV/fC and its untrimmed sigma from 0.58 to 1.03 fC at tt (one model bench run on a patched copy of 89e2e4a) |
 | idac5_unit_swapped | one bit 3 unit of idac5 swapped with a reference unit | centroid check |
 | trim_majority_four | the trim search keeps a bit on four of eight samples | trim_logic_bench row (3 failed checks) |
 
@@ -133,7 +132,7 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | command | what it does |
 |---|---|
 | `make demo` | builds the trim logic and the layouts, runs the channel at tt_1p20V_27C through the trim search and the 80, 2, 20, 2, 80 fC hit train, and writes build/train.png of shout and hit |
-| `make check` | installs the Python packages, builds the logic and the layouts, runs the project's own tests and the centroid check, prints signoff/pending and runs `signoff run` on the three configurations (about 30 minutes on 8 cores) |
+| `make check` | installs the Python packages, builds the logic and the layouts, runs the project's own tests and the centroid check, prints signoff/pending and runs `signoff run` on the three configurations (about 15 minutes and 6,500 s of CPU on 8 cores) |
 | `make layout` | writes build/gds/disc.gds and build/gds/idac5.gds from layout/*.py |
 | `make centroid` | checks from the GDS that every matched group of units is centred on its array |
 | `make pictures` | draws doc/disc_layout.png and doc/idac5_layout.png from the GDS |
@@ -153,9 +152,9 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | flow/ | the OpenROAD flow's configuration, constraints and timing script for trim_search |
 | model/ | the channel model: transfer, noise, thresholds and mismatch, and the trim search on a population |
 | production/ | the production-trim procedure that a tester runs for each chip |
-| benches/ | ngspice decks, one a sign-off bench; the command benches trim (with its noise source), model, trim_rtl and trim_flow; the hit counter; and in benches/blocks/ the benches of the drawn blocks alone |
+| benches/ | ngspice decks, one a sign-off bench; the command benches trim (with its noise source), model (with its decks, fits, device groups and comparison), trim_rtl and trim_flow; the hit counter; the check of the logic bridge's reset levels against the RTL; and in benches/blocks/ the benches of the drawn blocks alone |
 | signoff/ | the three configurations, the shared corners, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run |
 | scripts/ | the centroid check, the layout, train and model plots, the trimmed-spread budget script and the copy of model parameters into a test case |
-| tests/ | tests of the measurement code, the model, the production procedure and the centroid check; the model's typical parameters in tests/cases/ (written by scripts/model_case.py from a model bench run); the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures, crossings, train.png (scripts/plot_train.py, from the train bench of the CI run of cd623b6 at tt_1p20V_27C, channel with disc and idac5 extracted) the two layouts' PNGs (scripts/plot_layout.py, from the GDS of the same commit), and pulses.png, s_curves.png and thresholds.png (`make model-pictures`, model bench at tt_1p20V_27C) |
+| tests/ | tests of the measurement code, the model, the production procedure, the logic bridge's reset levels and the centroid check; the model's typical parameters in tests/cases/ (written by scripts/model_case.py from a model bench run); the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design failures, crossings, train.png (scripts/plot_train.py, from the train bench of the CI run of b7179f5 at tt_1p20V_27C, channel with disc and idac5 extracted), the two layouts' PNGs (scripts/plot_layout.py, from the GDS of commit cd623b6, whose layouts are unchanged), and pulses.png, s_curves.png and thresholds.png (`make model-pictures`, model bench at tt_1p20V_27C on commit b7179f5) |
