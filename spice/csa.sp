@@ -7,15 +7,15 @@ xamp vdd vss in in out rst rstb vgfb ib csa_amp
 
 * bias
 xnref ib ib vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnsink fold ibf vss vss sg13_lv_nmos w=136u l=4u ng=16 as=28.39p ad=25.84p ps=159.7u pd=142.1u
+xnsink fold ibf vss vss sg13_lv_nmos w=170u l=4u ng=20 as=34.85p ad=32.3p ps=195.2u pd=177.6u ; 42.5 times xnref, about 500 uA
 xnbp bp ib vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpbp bp bp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xpbc cn bp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xnbc cn cn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow and long, so the fold node sits near 0.39 V
 
 * sink gate filter
-xrfilt ib ibf vss rppd w=0.5u l=400u b=0
-xcfilt ibf vss cap_cmim w=80u l=80u ; 9.6 pF, 80 kHz with xrfilt
+xrfilt ib ibf vss rppd w=0.5u l=800u b=0 ; 420 kohm, 40 kHz with xcfilt, to halve the bias noise at the sink
+xcfilt ibf vss cap_cmim w=80u l=80u ; 9.6 pF
 
 * cascode and load gate filters
 xrcasf cn cnf vss rppd w=0.5u l=400u b=0
@@ -24,7 +24,7 @@ xrloadf bp bpf vss rppd w=0.5u l=400u b=0
 xcloadf vdd bpf cap_cmim w=58u l=58u ; 5 pF to vdd, so supply steps reach the load gate too
 
 * amplifier
-xpin fold gate vdd vdd sg13_lv_pmos w=600u l=0.3u ng=120 as=115.5p ad=114p ps=656.2u pd=645.6u ; about 360 uA in moderate inversion
+xpin fold gate vdd vdd sg13_lv_pmos w=1200u l=0.2u ng=240 as=229.5p ad=228p ps=1301.8u pd=1291.2u ; about 460 uA at gm/Id 24, wide for the series noise at the shortest shaping, short because its gate leaks less
 xncas out cnf fold vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=56.64u pd=43.04u
 xpload out bpf vdd vdd sg13_lv_pmos w=128u l=4u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; about 40 uA, saturation voltage about 0.18 V
 xcf in out cap_cmim w=18.2u l=18.2u ; 0.5 pF
