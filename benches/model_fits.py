@@ -110,12 +110,16 @@ def fit_leak_limit(current, csaout, resistance, largest_step):
     if len(current) < 10 or len(current) != len(csaout) or abs(current[0]) > 1e-15:
         raise ValueError("the leak sweep must start at no current and hold at least ten points")
     step = csaout - csaout[0]
-    if np.any(np.diff(current) <= 0) or np.any(np.diff(step) <= 0):
+
+    # csaout must rise up to the first point past the largest step; beyond it the amplifier
+    # may sit at the rail, where csaout drifts by microvolts either way
+    past = int(np.argmax(step > largest_step)) if step.max() > largest_step else len(step) - 1
+    if np.any(np.diff(current) <= 0) or np.any(np.diff(step[:past + 1]) <= 0):
         raise ValueError("csaout does not rise with the current drawn from the input")
-    if step[-1] <= largest_step:
+    if step[past] <= largest_step:
         raise ValueError(f"the sweep ends {step[-1] * 1e3:.3g} mV above rest, "
                          f"short of the largest step of {largest_step * 1e3:.3g} mV")
-    used = step <= largest_step
+    used = np.arange(len(step)) < past
     if np.count_nonzero(used) < 6:
         raise ValueError("fewer than six points of the leak sweep lie below the largest step")
     scale = float(current[used].max())

@@ -351,6 +351,18 @@ def test_leak_limit_from_the_sweep(limit):
     assert error < 1e-3
 
 
+def test_leak_limit_with_csaout_at_the_rail_past_the_largest_step():
+    current, csaout = leak_sweep(12e-9)
+    railed = np.minimum(csaout, 1.1) - 1e-7 * np.arange(len(csaout)) * (csaout > 1.1)
+    found, _ = model_fits.fit_leak_limit(current, railed, 2e6, 0.135)
+    assert found == pytest.approx(12e-9, rel=1e-3)
+    # a fall below the largest step still fails
+    dipped = csaout.copy()
+    dipped[10] = dipped[9] - 1e-4
+    with pytest.raises(ValueError, match="does not rise"):
+        model_fits.fit_leak_limit(current, dipped, 2e6, 0.135)
+
+
 def test_leak_limit_of_a_linear_feedback_is_far_above_its_currents():
     current = np.arange(0.0, 40e-9, 0.25e-9)
     found, _ = model_fits.fit_leak_limit(current, 0.8 + 5e6 * current, 5e6, 0.135)
