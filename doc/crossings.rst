@@ -6,8 +6,9 @@ cold, and the passives follow the transistors. The crossings below break those p
 slow and cold, fast and hot at low supply, and the passives at the opposite corner to the
 transistors. Each block's shortest bench and the hit train ran once at each crossing, by
 `make crossings` (configuration crossings/mamro_crossings.toml, `signoff sim` into
-build/crossings), on the schematic of commit 5caf4b5 with the sign-off corners' options. The
-rows are the sign-off rows of the same benches. These runs are outside CI.
+build/crossings) on commit d73194f, with the discriminator and both idac5 extracted, the other
+blocks as schematics and the sign-off corners' options. The rows are the sign-off rows of the
+same benches. These runs are outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -21,45 +22,45 @@ rows are the sign-off rows of the same benches. These runs are outside CI.
    * - Bias start-up after the ramp (us)
      - at most 10
      - 0
-     - not measured
+     - 0.06
      - 0
-     - not measured
+     - 0
    * - Phase margin of the csa, 5 / 30 pF (deg)
      - at least 50
-     - 72.4 / 108.5
-     - 76.9 / 123.5
-     - 83.2 / 134.9
-     - 72.0 / 107.8
+     - 76.0 / 103.6
+     - 82.6 / 120.5
+     - 83.5 / 121.6
+     - 74.7 / 102.9
    * - Reset pedestal (fC)
      - at most 0.2
-     - 0.053
-     - **0.277, missed**
-     - 0.077
-     - 0.060
+     - 0.067
+     - **0.272, missed**
+     - 0.099
+     - 0.043
    * - Phase margin of the shaper's OTA (deg)
      - at least 50
-     - 91.4
-     - 85.3
-     - 86.0
+     - 91.5
+     - 85.4
+     - 85.8
      - 91.9
    * - Sensitivity at 20 pF (mV/fC)
      - 2.4 to 3.6
-     - 2.85
-     - 2.85
+     - 2.84
      - 2.78
+     - 2.85
      - 2.79
    * - vsref step, codes 0 to 31 (mV)
      - less than 0.1
+     - 0.014
+     - 0.049
+     - 0.047
      - 0.016
-     - 0.043
-     - 0.043
-     - 0.017
    * - Hysteresis over threshold LSB
      - at most 0.33
-     - 0.28
-     - 0.19
-     - 0.20
-     - 0.24
+     - 0.30
+     - 0.17
+     - 0.18
+     - 0.25
    * - Reset delay / switch closed (ns)
      - 120 to 300 / at least 60
      - 240 / 332
@@ -73,17 +74,11 @@ rows are the sign-off rows of the same benches. These runs are outside CI.
      - 0
      - 0
 
-Two cases are open and stand in signoff/pending under the key crossings.
+One case is open and stands in signoff/pending under the key crossings.
 
 Reset pedestal at ff_1p08V_85C
-   The csa's input rests 0.57 mV above csaout there, against at most 0.18 mV at the sign-off
+   The csa's input rests 0.53 mV above csaout there, against at most 0.22 mV at the sign-off
    corners, because the input gate leaks most with fast process and high temperature. The
-   switch shorts that voltage at every reset. A wider feedback device would lower it, but it
-   costs linearity at ff_1p32V_m40C (4.8 % against 5 % at 3.2 um), so the case is not mended.
-
-Start-up bench at ff_1p08V_85C and at ff with wcs passives
-   Both runs stopped with 'timestep too small' at about 1.5 us, just after the supply ramp,
-   with 'trouble with node vref', so neither gives a figure. Run again by hand without the
-   1 TOhm shunt, the first went through and the bias reached 90 % within the ramp, and the
-   second stopped again. Whether the second is a numerical stall or a start-up fault is not
-   known.
+   switch shorts that voltage at every reset. A wider feedback device would lower it, but in
+   an earlier circuit 3.2 um took the linearity at ff_1p32V_m40C to 4.8 % against 5 %, so the
+   case is not mended.

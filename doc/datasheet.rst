@@ -26,8 +26,8 @@ netlist in which the discriminator and both idac5 are their extracted layouts (c
 only, with mismatch) and the other blocks are schematics with estimated wire loads. *Model*
 figures are from the Python model in model/, whose parameters the model bench takes from block
 runs at the same corner. Unless a table names another run, every figure is from the run of
-`.ci/run` on a clean clone of commit b7179f5 that the README names. The trim logic's figures
-come from the Icarus benches and the OpenROAD flow of that run.
+`make signoff` on commit d73194f that the README names. The trim logic's figures come from the
+Icarus benches and the OpenROAD flow of that run.
 
 Pins
 ----
@@ -124,28 +124,34 @@ specification's, or the project's own rows where marked.
      - ff_1p32V_m40C
    * - Sensitivity at 20 pF (mV/fC)
      - 2.4 to 3.6
-     - 2.89
+     - 2.90
      - 2.72
-     - 2.83
-     - 2.99
+     - 2.84
+     - 3.01
    * - Sensitivity at 5 and 30 pF (mV/fC), own row
      - 2.4 to 3.6
-     - 3.24, 2.69
-     - 3.05, 2.53
-     - 3.14, 2.65
-     - 3.34, 2.78
+     - 3.18, 2.73
+     - 3.00, 2.56
+     - 3.09, 2.69
+     - 3.29, 2.84
    * - ENC at 20 pF, estimate from .noise (e)
      - at most 1600
-     - 1386
-     - 1454
-     - 1120
-     - 1311
+     - 1173
+     - 1239
+     - 940
+     - 1102
+   * - ENC at 20 pF at 1.08 and 1.32 V, at -40 C and then at 85 C (e)
+     - at most 1600
+     - 1007, 999; 1316, 1303
+     - 940, 932; 1239, 1227
+     - not run, as the process and passives are those of ss_1p08V_85C
+     - 1110, 1102; 1446, 1434
    * - Linearity, 100 fC against ten times 10 fC, 20 and 30 pF (%), own row
      - at most 5
-     - 1.92, 1.76
-     - 1.46, 1.46
-     - 1.26, 1.22
-     - 3.64, 3.34
+     - 1.52, 1.36
+     - 0.80, 0.73
+     - 1.27, 1.23
+     - 3.36, 3.10
    * - Hit train after the trim search at code 1, errors at 20, 5 and 30 pF
      - 0
      - 0, 0, 0
@@ -154,22 +160,22 @@ specification's, or the project's own rows where marked.
      - 0, 0, 0
    * - Phase margin of the csa at 5 and 30 pF (deg)
      - at least 50
-     - 73.1, 112.8
-     - 72.8, 112.1
-     - 72.4, 108.5
-     - 74.5, 115.3
+     - 76.9, 107.6
+     - 76.6, 107.1
+     - 76.0, 103.6
+     - 77.6, 109.3
    * - Phase margin of the csa with the switch closed, 5 and 30 pF (deg), own row
      - at least 45
-     - 71.6, 97.9
-     - 71.7, 100.9
-     - 71.5, 100.5
-     - 72.5, 95.7
+     - 75.7, 99.2
+     - 75.8, 101.4
+     - 75.2, 99.1
+     - 75.8, 97.0
    * - Phase margin of the shaper's OTA (deg)
      - at least 50
-     - 88.5
-     - 89.9
-     - 91.3
-     - 86.8
+     - 88.6
+     - 90.0
+     - 91.5
+     - 86.9
    * - Bias start-up after the supply ramp's end (us)
      - at most 10
      - 0
@@ -178,15 +184,15 @@ specification's, or the project's own rows where marked.
      - 0
    * - Power at rest, vdd and vref (mW)
      - at most 1.5 at tt
-     - 0.835
+     - 0.954
      - 
      - 
      - 
    * - Hysteresis over threshold LSB, own row
      - at most 0.33
+     - 0.20
      - 0.21
-     - 0.22
-     - 0.31
+     - 0.30
      - 0.20
    * - Hit pulses on one slow crossing, own row
      - exactly 1
@@ -208,16 +214,16 @@ specification's, or the project's own rows where marked.
      - 212
    * - Reset pedestal (fC), own row; 20 mismatch samples at tt
      - at most 0.2
-     - 0.082; 0.059 to 0.118
-     - 0.082
-     - 0.053
-     - 0.064
+     - 0.089; 0.073 to 0.126
+     - 0.108
+     - 0.067
+     - 0.043
    * - Charge released by the switch (fC), own row
      - at least -0.2
-     - +0.149
-     - +0.113
-     - +0.093
-     - +0.154
+     - +0.133
+     - +0.107
+     - +0.089
+     - +0.116
    * - vsref step between codes 0 and 31 (mV), own row
      - under 0.1
      - 0.024
@@ -226,32 +232,36 @@ specification's, or the project's own rows where marked.
      - 0.015
    * - csaout drift over three 40 fC hits at code 20 (mV), own row
      - at most 10
-     - 0.38
-     - 0.43
-     - 0.90
-     - 0.29
+     - 0.34
+     - 0.45
+     - 0.42
+     - 0.34
    * - Time walk, 5 to 80 fC at code 1 (ns), stretch
      - under 20
-     - 26.5
-     - 31.5
-     - 28.0
-     - 22.6
+     - 26.2
+     - 31.3
+     - 27.7
+     - 22.4
 
 ENC is an estimate from .noise on the whole chain with the reset switch open, divided by the
-gain found for a 10 fC pulse at threshold code 31. ngspice has no periodic noise analysis, so
+gain found for a 10 fC pulse at threshold code 31. It is highest with the fast process and its
+bcs passives at 85 C, where the shaping time constants are shortest, and the project's own row
+holds that case at 1.08 V to the same limit. ngspice has no periodic noise analysis, so
 the noise of the clocked parts is not included. Power is that of vdd and vref together.
 
 Operation
 ---------
 
 The csa has one PMOS input device with its source at vdd, an NMOS folded cascode and a PMOS
-load, with a 0.5 pF cap_cmim as Cf. Its input and output rest at vdd minus the input device's
-Vsg, from about 0.60 V at ss_1p08V_m40C to 0.94 V at ff_1p32V_m40C. A long-channel PMOS across
+load, with a 0.5 pF cap_cmim as Cf. The input device is 1200 by 0.2 um and carries about
+460 uA at tt_1p20V_27C at a gm/Id of 24, so its series noise leaves margin where the fast
+passives shorten the shaping. Its input and output rest at vdd minus the input device's Vsg,
+from about 0.62 V at ss_1p08V_m40C to 0.95 V at ff_1p32V_m40C. A long-channel PMOS across
 Cf holds the DC point. Its gate follows the output through a diode, so it carries at most about
 15 nA for the signal polarity and is about 2 MOhm at rest, a decay time near 1 us. The input
-device's thin gate leaks 20 to 95 pA into the input node (operating points of the pedestal deck
-at the four corners, commit 7d04045), and the feedback device carries that current with 0.02 to
-0.18 mV across Cf. The reset switch shorts this voltage at every reset, so the decay is kept
+device's thin gate passes 47 to 107 pA at the input node, and the feedback device carries that
+current with 0.18 to 0.22 mV across Cf (operating points of the noise deck at the four corners
+and the pedestal deck's figure, same run). The reset switch shorts this voltage at every reset, so the decay is kept
 short to hold the charge it takes off Cf small.
 
 The shaper is an inverting CR-RC on a two-stage Miller OTA with vsref on its positive input.
@@ -334,15 +344,15 @@ the rest of the walk bench's figure is the discriminator's delay at small overdr
      - ss_1p08V_m40C
      - ff_1p32V_m40C
    * - Walk bench, extracted channel
-     - 26.5
-     - 31.5
-     - 28.0
-     - 22.6
+     - 26.2
+     - 31.3
+     - 27.7
+     - 22.4
    * - Ideal comparator on the model's chain at its trimmed mean threshold
-     - 25.3
-     - 30.1
-     - 24.6
-     - 20.9
+     - 25.0
+     - 29.9
+     - 24.3
+     - 20.7
    * - Discriminator's share, the difference
      - 1.2
      - 1.4
@@ -394,7 +404,7 @@ charge.
 .. figure:: train.png
 
    The trim search, then hits of 80, 2, 20, 2 and 80 fC at threshold code 1, tt_1p20V_27C,
-   20 pF (extracted channel, train bench of the CI run of commit b7179f5, drawn by scripts/plot_train.py).
+   20 pF (extracted channel, train bench of the run of commit d73194f, drawn by scripts/plot_train.py).
 
 Trim logic
 ----------
@@ -482,32 +492,39 @@ corner, trimmed and measured at 27 C:
      - ff_1p32V_m40C at 27 C
    * - Trimmed threshold, lowest to highest
      -
-     - 0.84 to 1.14
+     - 
+     - 0.87 to 1.14
      - 0.84 to 1.29
      - 0.79 to 1.22
    * - Trimmed threshold, mean
      -
-     - 0.99
-     - 1.05
-     - 0.95
+     - 
+     - 1.00
+     - 1.03
+     - 0.96
    * - Trimmed spread about the mean
      - at most 0.5
-     - 0.151
-     - 0.240
-     - 0.271
+     - 0.141
+     - 0.252
+     - 0.257
    * - Trimmed sigma
      -
-     - 0.087
-     - 0.114
-     - 0.112
+     - 
+     - 0.080
+     - 0.116
+     - 0.115
    * - Untrimmed sigma
      - reported
-     - 0.49
+     - 0.48
+     - 
+     - 
      -
      -
    * - Untrimmed spread about the mean
      - reported
      - 0.92
+     - 
+     - 
      -
      -
    * - Trim codes found
@@ -517,7 +534,7 @@ corner, trimmed and measured at 27 C:
      - 14 to 21
 
 Trimmed at 27 C and measured again at -40 and 85 C (ten samples each, typical process), the
-thresholds lie within 0.29 fC of their means at both ends, against the 0.8 fC stretch goal.
+thresholds lie within 0.27 fC of their means at both ends, against the 0.8 fC stretch goal.
 
 The spread's budget was measured term by term on six mismatch samples (3, 7 and 12 at
 tt_1p20V_27C, and 2, 9 and 18 at ss_1p08V_85C) by scripts/trim_budget.py: a noiseless sweep of
@@ -592,7 +609,7 @@ samples.
    * - C_q0, A0, tau_leak, tau_rise0, k
      - AC run of the channel at 5, 20 and 30 pF, csaout over the input current fitted from
        10 kHz to 50 MHz
-     - 0.527 pF, 300, 1.27 us, 1.06 ns, 217 ns/nF
+     - 0.539 pF, 358, 1.26 us, 1.39 ns, 167 ns/nF
    * - I_lim
      - DC sweep of the current drawn from the input, 0 to 40 nA, csaout's step fitted up to
        that of the 80 fC pulse
@@ -601,10 +618,10 @@ samples.
      - shout over the input current at 20 pF, divided by the csa model, fitted from 100 kHz to
        10 MHz; the shaper's input network loads csaout and lowers the csa's gain by about
        15 % there, so the shaper's constants take that drop up
-     - 4.94, 60.5 ns, 108.4 ns, 2.84 ns
+     - 4.96, 59.7 ns, 106.6 ns, 3.02 ns
    * - i_n, e_w, K_f, C_in
      - .noise at shout referred to the input, at the three pads, fitted from 10 kHz to 100 MHz
-     - 0.38 pA/rtHz, 1.95 nV/rtHz, 0, 5.9 pF
+     - 0.29 pA/rtHz, 1.49 nV/rtHz, 0, 8.5 pF
    * - DAC steps, static offsets
      - operating points at threshold codes 0 and 6 at trim 16, and trim codes 0 and 31 at
        threshold code 6
@@ -633,35 +650,35 @@ a pulse train of 2, 20 and 80 fC at 20 pF and compares each peak with the model'
      - ss_1p08V_m40C
      - ff_1p32V_m40C
    * - Peak error at 2, 20 and 80 fC (%)
-     - 0.44, 0.59, 1.31
-     - 0.55, 0.43, 1.04
-     - 0.49, 0.79, 1.04
-     - 0.25, 0.42, 0.71
+     - 0.36, 0.54, 1.50
+     - 0.49, 0.56, 1.65
+     - 0.42, 0.74, 0.94
+     - 0.25, 0.36, 0.74
    * - Sensitivity at 20 pF, model (mV/fC)
-     - 2.90
+     - 2.91
      - 2.73
-     - 2.85
-     - 2.99
+     - 2.86
+     - 3.01
    * - Noise at shout, model and .noise (mV rms)
-     - 0.647, 0.642
-     - 0.637, 0.633
-     - 0.511, 0.508
-     - 0.630, 0.628
+     - 0.541, 0.545
+     - 0.535, 0.541
+     - 0.425, 0.428
+     - 0.527, 0.532
    * - ENC at 20 pF, model (e)
-     - 1391
-     - 1456
-     - 1121
-     - 1314
+     - 1160
+     - 1221
+     - 928
+     - 1092
    * - Untrimmed sigma, model (fC)
-     - 0.577
-     - 0.605
-     - 0.615
-     - 0.567
+     - 0.576
+     - 0.604
+     - 0.613
+     - 0.563
    * - Trimmed sigma, 1000 channels, model (fC)
-     - 0.112
-     - 0.132
-     - 0.088
-     - 0.097
+     - 0.103
+     - 0.120
+     - 0.078
+     - 0.086
    * - Trim yield within 0.5 fC of the mean, 1000 channels, model (%)
      - 100
      - 100
@@ -674,25 +691,25 @@ a pulse train of 2, 20 and 80 fC at 20 pF and compares each peak with the model'
      - 0.978
 
 The model's untrimmed sigma is above the trim bench's, mostly from the discriminator, whose
-sigma by the kit's parameters is above what the disc's own bench gives over 20 samples. Its
-trimmed sigma is above the trim bench's too, so the model's trim yield is not an optimistic
-figure.
+sigma by the kit's parameters is above what the disc's own bench gives over 20 samples. At
+tt_1p20V_27C, where both run at the same temperature, its trimmed sigma is above the trim
+bench's too, so the model's trim yield is not an optimistic figure there.
 
 .. figure:: pulses.png
 
    Shaped pulses at 2, 20 and 80 fC at 20 pF, tt_1p20V_27C: the extracted channel (solid) and
    the model (dashed), drawn by `make model-pictures` from its own run of the model bench on
-   commit b7179f5.
+   commit d73194f.
 
 .. figure:: s_curves.png
 
    Hit probability against input charge at threshold codes 1, 2, 4 and 8, a typical channel at
-   tt_1p20V_27C with trim 16 (model, `make model-pictures`, commit b7179f5).
+   tt_1p20V_27C with trim 16 (model, `make model-pictures`, commit d73194f).
 
 .. figure:: thresholds.png
 
    Thresholds at code 1 of 1000 channels at tt_1p20V_27C before trim (trim 16) and after the
-   search (model, `make model-pictures`, commit b7179f5).
+   search (model, `make model-pictures`, commit d73194f).
 
 Production trim
 ---------------
@@ -737,19 +754,19 @@ a negative seed.
    * - Figure
      - Value
    * - S-curve width (the chain's noise)
-     - 0.225 fC
+     - 0.186 fC
    * - Error of the 50 % point, 9 charges of 100 injections
-     - 0.018 fC
+     - 0.016 fC
    * - Calibration error, 2 % of the mean threshold
      - 0.019 fC
    * - Measurement sigma
-     - 0.026 fC
+     - 0.025 fC
    * - Guard band, three sigmas
-     - 0.079 fC
+     - 0.076 fC
    * - Pass limit about the chip's mean
-     - 0.421 fC
+     - 0.424 fC
    * - Good channels rejected by the guard band, over the model's 1000 trimmed channels
-     - 9.7e-05 %
+     - 3.2e-06 %
    * - Channels passed, clocks from start to done
      - 16 of 16, 73
 
@@ -843,7 +860,5 @@ Open items
 The time walk is above the 20 ns stretch goal at every corner. After the supply ramps up, the
 csa's DC point needs tens of microseconds to settle, because the input gate's leakage holds the
 input low until the feedback device recovers it. At the crossing of the fast process with
-1.08 V and 85 C the reset pedestal is 0.28 fC, above 0.2 fC, and the start-up bench stopped
-with 'timestep too small' at two crossings (doc/crossings.rst, on the schematics before the
-discriminator and idac5 were drawn). The crossings stand in signoff/pending. Only the
-discriminator and idac5 are drawn.
+1.08 V and 85 C the reset pedestal is 0.27 fC, above 0.2 fC (doc/crossings.rst), and stands
+in signoff/pending. Only the discriminator and idac5 are drawn.

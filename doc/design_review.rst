@@ -283,8 +283,8 @@ Benches, model and logic
 
 A later review read the benches, the model, the production procedure, the trim logic and the
 netlists of commit ca653a8, and ran some of them. Figures marked before are from the CI run of
-ca653a8 (the same circuits as f881174), and figures marked after from the CI run that the
-README names, unless a run is named.
+ca653a8 (the same circuits as f881174), and figures marked after from the CI run of b7179f5,
+unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +302,7 @@ README names, unless a run is named.
      - figures carry a kick
      - Every bench that reads a gain sets code 31. At tt_1p20V_27C the sensitivity moved from
        2.91 to 2.89 mV/fC and the linearity error at 20 / 30 pF from 1.33 / 1.29 % to
-       1.92 / 1.76 %; the other corners are in the README's results table.
+       1.92 / 1.76 %.
      - sensitivity, enc, linearity rows; trim bench
    * - R6.2
      - The noise deck's .noise and the small-signal runs of the trim and model benches solved
@@ -399,7 +399,7 @@ CI time
 ~~~~~~~
 
 The CI run of ca653a8 took 12,341 s of user CPU, 11,315 s on two cores, of which the trim
-bench's 80 runs took about 8,000 s. The run that the README names took 6,466 s on eight cores,
+bench's 80 runs took about 8,000 s. The CI run of b7179f5 took 6,466 s on eight cores,
 with no row, corner, sample or seed dropped, and the trim bench's 80 runs about 3,700 s. The costs that were cut, each measured on one deck at
 tt_1p20V_27C:
 
@@ -421,3 +421,22 @@ tt_1p20V_27C:
   then).
 - The search's noise record uses 20 ns samples up to 17 MHz, in place of 10 ns up to 35 MHz,
   with the same rms at shout.
+
+Whole range
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7.1
+     - ENC 1680 e at 20 pF, fast process with bcs passives, 1.08 V, 85 C.
+     - breaks the enc limit
+     - Input device 1200 by 0.2 um, sink a quarter wider, sink gate filter twice as long,
+       so 1446 e.
+     - enc_range; own row enc_fast_hot

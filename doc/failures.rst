@@ -61,6 +61,18 @@ Reset pedestal at the fast corner
    0.08 fC at the four corners. A pmos-only switch with dummies on both sides was worse at tt
    and ss (0.12 to 0.13 fC).
 
+ENC with the fast passives at 85 C
+   The fast process with its bcs passives gave 1680 e at 20 pF at 1.08 V and 85 C against
+   1600 e. The bcs rppd and cap_cmim shorten both CR-RC time constants by 19 %, which widens
+   the band of the series noise. There the input device's channel, induced gate and flicker
+   noise made 59 % of the output noise power, the sink 11 % and the bias noise through the
+   sink's gate 3 %. A sink 1.5 times as wide gave 1523 e, but the input gate's leakage grows
+   with its Vsg, and the pedestal at that crossing rose from 0.277 to 0.411 fC, so it was left
+   out. The input device went from 600 by 0.3 um to 1200 by 0.2 um, which raises its gm/Id
+   from 20 to 24 at tt and leaks less at the same current, the sink from 136 to 170 um and the
+   sink gate's resistor from 400 to 800 um. The case gives 1446 e now, the pedestal there
+   0.272 fC and the power at tt 0.954 mW.
+
 Reset switch too strong at ff
    The first switch had 13.5 kOhm at ff. A 1.5 um PMOS and a 0.8 um NMOS give 31 to 72 kOhm over
    the corners.
@@ -454,6 +466,12 @@ Shaper fit held real poles
    the csa's gain by about 15 % there. The shaper is now fitted to shout over the input
    current, divided by the csa model, from 100 kHz to 10 MHz, which puts the peaks within 0.4
    to 1.3 %.
+
+Leak sweep at the rail
+   With the wider input device csaout reached the rail at 35 nA of the leak sweep at
+   ss_1p08V_m40C and drifted down there by about 20 uV, which the check of the whole sweep took
+   as a fall, so the model bench stopped. Only the points up to the first one past the largest
+   step are fitted, and only they must rise now.
 
 Threshold DAC read the trim DAC's operating point
    Both DACs' unit groups held the same device objects, so the threshold units took the trim

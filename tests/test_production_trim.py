@@ -319,7 +319,8 @@ def test_tt_chip_figures_and_guard_band(parameters, tt_channels):
     spread = math.hypot(np.std(trimmed), chip.point_sigma) / math.sqrt(len(devices))
     assert abs(chip.centre - np.mean(trimmed)) <= stats.norm.isf(5e-4) * spread
 
-    assert chip.width == pytest.approx(0.236, rel=0.15)
+    # the S-curve's width is the chain's noise referred to the input
+    assert chip.width == pytest.approx(channel.noise_rms() / channel.sensitivity(), rel=0.15)
     median = np.median([result.threshold for result in chip.channels])
     assert chip.calibration_sigma == pytest.approx(0.02 * median)
     measurement = math.hypot(chip.point_sigma, 0.02 * median)
