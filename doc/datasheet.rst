@@ -259,9 +259,10 @@ passives shorten the shaping. Its input and output rest at vdd minus the input d
 from about 0.62 V at ss_1p08V_m40C to 0.95 V at ff_1p32V_m40C. A long-channel PMOS across
 Cf holds the DC point. Its gate follows the output through a diode, so it carries at most about
 15 nA for the signal polarity and is about 2 MOhm at rest, a decay time near 1 us. The input
-device's thin gate passes 47 to 107 pA at the input node, and the feedback device carries that
-current with 0.18 to 0.22 mV across Cf (operating points of the noise deck at the four corners
-and the pedestal deck's figure, same run). The reset switch shorts this voltage at every reset, so the decay is kept
+device's thin gate passes 47 to 107 pA at the input node (operating points of the noise deck's
+netlists at the four corners, solved by hand outside CI on the circuit of d73194f), and the
+feedback device carries that current with 0.18 to 0.22 mV across Cf (the pedestal deck's
+offset in the named run). The reset switch shorts this voltage at every reset, so the decay is kept
 short to hold the charge it takes off Cf small.
 
 The shaper is an inverting CR-RC on a two-stage Miller OTA with vsref on its positive input.
