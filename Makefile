@@ -10,7 +10,7 @@ TYPICAL := tt_1p20V_27C
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl layout centroid pictures model-pictures deps test signoff check demo crossings clean
+.PHONY: all rtl layout centroid pictures model-pictures deps test signoff check demo crossings powerup clean
 
 all: rtl layout
 
@@ -69,3 +69,8 @@ clean:
 # crossings of the ranges, outside CI; doc/crossings.rst records the results
 crossings: rtl layout
 	signoff sim crossings/mamro_crossings.toml startup stab_csa pedestal stab_shaper sens vsref_step hyst reset_short train --out build/crossings
+
+# shout's baseline after power-up at the sign-off corners, outside CI; the datasheet's wait
+# before the trim search comes from this run
+powerup: layout
+	signoff sim benches/powerup.toml powerup --out build/powerup
