@@ -103,6 +103,10 @@ Operating conditions
      -
      -
      - 1 pF
+   * - From the start of the supply ramp to the first rising edge of start (Trim search)
+     - 120 us
+     -
+     -
 
 The corners are tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m40C and ff_1p32V_m40C, with the passives
 at the process corner of the transistors.
@@ -374,6 +378,41 @@ After the last step the threshold code is restored, preset once more and allowed
 then rst_en rises and done is asserted. Out of reset the logic drives threshold code 31, which
 keeps the channel quiet until the first clock.
 
+The search needs shout at its final baseline, so start may rise only 120 us after the supply
+ramp starts. At power-up the csa's input rests about half a volt below its output, with csaout
+at vdd, until the feedback device has carried away the charge that the input gate's leakage
+leaves on the input. csaout then falls back to its operating point, and while it moves the
+AC-coupled shaper holds shout up to 3 fC above its final baseline. A search started too early
+trims against that displaced baseline. In a case reported on the circuit of commit 07875bd and
+not run again here, a search started 90 us after the ramp at ss_1p08V_m40C ended with half the
+trim code of the settled channel, and once the csa had settled the channel fired with no charge
+and stayed high; started 150 us after the ramp, the same case trimmed and counted the hit train
+correctly.
+
+.. list-table:: shout after power-up (power-up deck, `make powerup` on commit e8b1052, channel
+   with disc and idac5 extracted, vdd, logic levels and vref ramped from 0 in 1 us, the codes
+   held as in reset)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_85C
+     - ss_1p08V_m40C
+     - ff_1p32V_m40C
+   * - Last time shout leaves 0.1 fC of its final baseline, from the ramp's start (us)
+     - 85.5
+     - 105.6
+     - 119.0
+     - 60.2
+   * - Highest excursion above the final baseline after 10 us (fC)
+     - 2.67
+     - 2.56
+     - 1.24
+     - 2.98
+
+The 120 us wait is the longest of these times rounded up. The deck was run at these four
+corners with a 1 us ramp only; the crossings of the ranges and slower ramps were not run.
+
 .. list-table::
    :header-rows: 1
 
@@ -493,13 +532,11 @@ corner, trimmed and measured at 27 C:
      - ff_1p32V_m40C at 27 C
    * - Trimmed threshold, lowest to highest
      -
-     - 
      - 0.87 to 1.14
      - 0.84 to 1.29
      - 0.79 to 1.22
    * - Trimmed threshold, mean
      -
-     - 
      - 1.00
      - 1.03
      - 0.96
@@ -510,22 +547,17 @@ corner, trimmed and measured at 27 C:
      - 0.257
    * - Trimmed sigma
      -
-     - 
      - 0.080
      - 0.116
      - 0.115
    * - Untrimmed sigma
      - reported
      - 0.48
-     - 
-     - 
      -
      -
    * - Untrimmed spread about the mean
      - reported
      - 0.92
-     - 
-     - 
      -
      -
    * - Trim codes found
@@ -715,15 +747,17 @@ bench's too, so the model's trim yield is not an optimistic figure there.
 Production trim
 ---------------
 
-A tester trims and checks every channel of a chip with production/trim.py. For each channel it
-holds rst_n low for two clocks with start low and the operating threshold code (1 by default)
-on thr_code, releases the reset for three clocks and checks that done is low. It then raises
-start for four clocks and counts clocks from the first edge with start high until done reads
-high: exactly 73. A channel with no done after 81 clocks, or with another count, fails. The
-tester then reads trim[4:0] back. A channel whose trim ends at 0 or 31 fails with that reason,
-because its offset may lie beyond the trim range. Last, it measures the trimmed threshold by an
-S-curve: 100 injections of test charge at each of 0 to 2 fC in 0.25 fC steps, with the 50 %
-point and the width fitted together by a maximum-likelihood probit fit.
+The first step is the wait after power-up: start may rise on no channel until 120 us after the
+supply ramp starts (Trim search). A tester then trims and checks every channel of a chip with
+production/trim.py, which starts from a chip powered for that long and does not time the wait
+itself. For each channel it holds rst_n low for two clocks with start low and the operating
+threshold code (1 by default) on thr_code, releases the reset for three clocks and checks that
+done is low. It then raises start for four clocks and counts clocks from the first edge with
+start high until done reads high: exactly 73. A channel with no done after 81 clocks, or with
+another count, fails. The tester then reads trim[4:0] back. A channel whose trim ends at 0 or 31
+fails with that reason, because its offset may lie beyond the trim range. Last, it measures the
+trimmed threshold by an S-curve: 100 injections of test charge at each of 0 to 2 fC in 0.25 fC
+steps, with the 50 % point and the width fitted together by a maximum-likelihood probit fit.
 
 A channel passes when its trimmed threshold T lies within the pass limit L of the chip's mean
 threshold m. L is the 0.5 fC window W narrowed by a guard band for the tester's own error:
@@ -859,7 +893,8 @@ Open items
 ----------
 
 The time walk is above the 20 ns stretch goal at every corner. After the supply ramps up, the
-csa's DC point needs tens of microseconds to settle, because the input gate's leakage holds the
-input low until the feedback device recovers it. At the crossing of the fast process with
-1.08 V and 85 C the reset pedestal is 0.27 fC, above 0.2 fC (doc/crossings.rst), and stands
+csa's DC point needs up to 119 us to settle (shout within 0.1 fC of its final baseline, at
+ss_1p08V_m40C), because the input gate's leakage holds the input low until the feedback device
+recovers it, so the trim search waits 120 us (Trim search). At the crossing of the fast process
+with 1.08 V and 85 C the reset pedestal is 0.27 fC, above 0.2 fC (doc/crossings.rst), and stands
 in signoff/pending. Only the discriminator and idac5 are drawn.

@@ -440,3 +440,8 @@ Whole range
      - Input device 1200 by 0.2 um, sink a quarter wider, sink gate filter twice as long,
        so 1446 e.
      - enc_range; own row enc_fast_hot
+   * - R7.2
+     - No wait before the trim search after power-up; started at 90 us, ss_1p08V_m40C mis-trims.
+     - breaks the main function
+     - start rises 120 us after the ramp.
+     - power-up deck, outside CI

@@ -140,6 +140,7 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | `make pictures` | draws doc/disc_layout.png and doc/idac5_layout.png from the GDS |
 | `make model-pictures` | runs the model bench at tt_1p20V_27C and draws doc/pulses.png, doc/s_curves.png and doc/thresholds.png |
 | `make crossings` | runs each block's shortest bench and the hit train at the crossings of the ranges (crossings/mamro_crossings.toml), outside CI |
+| `make powerup` | runs the power-up deck at the four corners (benches/powerup.toml), which gives the datasheet's wait between the supply ramp and the trim search, outside CI |
 
 `make check` is the test command that CI (`.ci/run`) calls.
 
@@ -154,7 +155,7 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | flow/ | the OpenROAD flow's configuration, constraints and timing script for trim_search |
 | model/ | the channel model: transfer, noise, thresholds and mismatch, and the trim search on a population |
 | production/ | the production-trim procedure that a tester runs for each chip |
-| benches/ | ngspice decks, one a sign-off bench; the command benches trim (with its noise source), model (with its decks, fits, device groups and comparison), trim_rtl and trim_flow; the hit counter; the check of the logic bridge's reset levels against the RTL; and in benches/blocks/ the benches of the drawn blocks alone |
+| benches/ | ngspice decks, one a sign-off bench; the command benches trim (with its noise source), model (with its decks, fits, device groups and comparison), trim_rtl and trim_flow; the hit counter; the check of the logic bridge's reset levels against the RTL; the power-up deck with its configuration, powerup.toml; and in benches/blocks/ the benches of the drawn blocks alone |
 | signoff/ | the three configurations, the shared corners, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run |
 | scripts/ | the centroid check, the layout, train and model plots, the trimmed-spread budget script and the copy of model parameters into a test case |
