@@ -45,8 +45,12 @@ let tol = 0.1*mv_per_fc*1e-3
 let dist = abs(v(shout) - base)/tol
 meas tran t_last when dist=1 cross=last from=0 to=360u
 let settle_us = t_last*1e6
-* the baseline's own drift over the window, which must be far inside the band
+* the baseline's own drift over the window; a drift of a tenth of the band or more means the
+* window is not final, and the settling time is printed as 999 us
 let drift_fc = (base_last - base_first)/(mv_per_fc*1e-3)
+if abs(drift_fc) >= 0.01
+  let settle_us = 999
+end
 * how far shout rises above its baseline while csaout comes back from vdd, after the
 * shaper's own start (under 0.1 mV by 10 us at every sign-off corner)
 meas tran high max v(shout) from=10u to=360u
