@@ -10,7 +10,7 @@ TYPICAL := tt_1p20V_27C
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl layout centroid pictures model-pictures deps test signoff check demo crossings powerup clean
+.PHONY: all rtl layout centroid pictures model-pictures deps test signoff check demo crossings powerup powerup_20p powerup_30p clean
 
 all: rtl layout
 
@@ -70,7 +70,12 @@ clean:
 crossings: rtl layout
 	signoff sim crossings/mamro_crossings.toml startup stab_csa pedestal stab_shaper sens vsref_step hyst reset_short train --out build/crossings
 
-# shout's baseline after power-up at the sign-off corners, outside CI; the datasheet's wait
-# before the trim search comes from this run
-powerup: layout
+# shout's baseline after power-up with a 20 pF and a 30 pF pad, outside CI; the datasheet's
+# wait before the trim search comes from these runs
+powerup: powerup_20p powerup_30p
+
+powerup_20p: layout
 	signoff sim benches/powerup.toml powerup --out build/powerup
+
+powerup_30p: layout
+	signoff sim benches/powerup.toml powerup --at cdet=30p --out build/powerup_30p

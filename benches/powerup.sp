@@ -7,6 +7,7 @@ shout's baseline after power-up, channel quiet as the trim logic holds it in res
 * 10 fC at 370 us gives the gain, after the baseline is read over 320 to 360 us (the times are
 * written out in .control, which does not read .param)
 .param tq=370u
+* the pad; `make powerup` runs the deck as it is and with cdet=30p, the range's largest pad
 .param cdet=20p
 
 vdd vdd_src 0 pwl(0 0 {tramp} {vdd})
