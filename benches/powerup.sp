@@ -52,8 +52,8 @@ let drift_fc = (base_last - base_first)/(mv_per_fc*1e-3)
 if abs(drift_fc) >= 0.01
   let settle_us = 999
 end
-* how far shout rises above its baseline while csaout comes back from vdd, after the
-* shaper's own start (under 0.1 mV by 10 us at every sign-off corner)
+* how far shout rises above its baseline while csaout comes back from vdd, after the shaper's
+* own start (within 0.2 mV of the baseline by 10 us at every corner run, with either pad)
 meas tran high max v(shout) from=10u to=360u
 let above_fc = (high - base)/(mv_per_fc*1e-3)
 * csaout less the input at the start of the baseline window

@@ -103,8 +103,9 @@ Operating conditions
      -
      -
      - 1 pF
-   * - From the start of the supply ramp to the first rising edge of start (Trim search)
-     - 120 us
+   * - From the start of the supply ramp to the first rising edge of start, any pad of
+       5 to 30 pF (Trim search)
+     - 150 us
      -
      -
 
@@ -378,40 +379,62 @@ After the last step the threshold code is restored, preset once more and allowed
 then rst_en rises and done is asserted. Out of reset the logic drives threshold code 31, which
 keeps the channel quiet until the first clock.
 
-The search needs shout at its final baseline, so start may rise only 120 us after the supply
-ramp starts. At power-up the csa's input rests about half a volt below its output, with csaout
-at vdd, until the feedback device has carried away the charge that the input gate's leakage
-leaves on the input. csaout then falls back to its operating point, and while it moves the
-AC-coupled shaper holds shout up to 3 fC above its final baseline. A search started too early
-trims against that displaced baseline. In a case reported on the circuit of commit 07875bd and
-not run again here, a search started 90 us after the ramp at ss_1p08V_m40C ended with half the
-trim code of the settled channel, and once the csa had settled the channel fired with no charge
-and stayed high; started 150 us after the ramp, the same case trimmed and counted the hit train
-correctly.
+The search needs shout at its final baseline, so start may rise only 150 us after the supply
+ramp starts, for any pad of 5 to 30 pF. At power-up the csa's input rests about half a volt
+below its output, with csaout at vdd, until the feedback device has carried away the charge that
+the input gate's leakage leaves on the input. csaout then falls back to its operating point, and
+while it moves the AC-coupled shaper holds shout up to 3.1 fC above its final baseline. The
+recovery moves the input node, pad included, so it takes longer with a larger pad. A search
+started too early trims against that displaced baseline. In cases reported on the circuit of
+commits 07875bd and 7cabd1b, which is the same, and not run again here, a search started 90 us
+after the ramp at ss_1p08V_m40C with a 20 pF pad, and one started 120 us after the ramp at the
+same corner with a 30 pF pad, each ended far below the settled channel's trim code (7 against
+14 with the 30 pF pad), and once the csa had settled each left a channel that fired with no
+charge and stayed high. Started 150 us (20 pF) and 160 us (30 pF) after the ramp, the same
+cases trimmed and counted the hit train correctly.
 
-.. list-table:: shout after power-up (power-up deck, `make powerup` on commit e8b1052, channel
-   with disc and idac5 extracted, vdd, logic levels and vref ramped from 0 in 1 us, the codes
-   held as in reset)
+.. list-table:: shout after power-up (power-up deck, channel with disc and idac5 extracted, vdd,
+   logic levels and vref ramped from 0 in 1 us, the codes held as in reset; 20 pF pad from the
+   run of commit e8b1052, the command of `make powerup_20p`, at the four sign-off corners; 30 pF
+   pad from `make powerup_30p` on commit 8c25af1)
    :header-rows: 1
 
-   * - Figure
-     - tt_1p20V_27C
-     - ss_1p08V_85C
-     - ss_1p08V_m40C
-     - ff_1p32V_m40C
-   * - Last time shout leaves 0.1 fC of its final baseline, from the ramp's start (us)
+   * - Corner
+     - Last time shout leaves 0.1 fC of its final baseline, from the ramp's start, 20 pF (us)
+     - Same, 30 pF (us)
+     - Highest excursion above the final baseline after 10 us, 20 pF (fC)
+     - Same, 30 pF (fC)
+   * - tt_1p20V_27C
      - 85.5
-     - 105.6
-     - 119.0
-     - 60.2
-   * - Highest excursion above the final baseline after 10 us (fC)
+     - 111.9
      - 2.67
+     - 2.77
+   * - ss_1p08V_85C
+     - 105.6
+     - 138.8
      - 2.56
+     - 2.65
+   * - ss_1p08V_m40C
+     - 119.0
+     - 145.5
      - 1.24
+     - 1.28
+   * - ff_1p32V_m40C
+     - 60.2
+     - 78.1
      - 2.98
+     - 3.10
+   * - ss_1p32V_m40C, a crossing (ss, wcs passives, 1.32 V, -40 C)
+     - not run
+     - 147.4
+     - not run
+     - 1.39
 
-The 120 us wait is the longest of these times rounded up. The deck was run at these four
-corners with a 1 us ramp only; the crossings of the ranges and slower ramps were not run.
+The 150 us wait is the longest of these times, 147.4 us with the 30 pF pad at the crossing
+ss_1p32V_m40C, rounded up. At each corner run with both pads the 20 pF time is 18 to 24 %
+shorter than the 30 pF one. Pads below 20 pF were not run; the recovery moves less charge
+there, so it is expected to end sooner. The deck was run with a 1 us ramp only; the other crossings of the ranges and slower
+ramps were not run.
 
 .. list-table::
    :header-rows: 1
@@ -747,17 +770,18 @@ bench's too, so the model's trim yield is not an optimistic figure there.
 Production trim
 ---------------
 
-The first step is the wait after power-up: start may rise on no channel until 120 us after the
-supply ramp starts (Trim search). A tester then trims and checks every channel of a chip with
-production/trim.py, which starts from a chip powered for that long and does not time the wait
-itself. For each channel it holds rst_n low for two clocks with start low and the operating
-threshold code (1 by default) on thr_code, releases the reset for three clocks and checks that
-done is low. It then raises start for four clocks and counts clocks from the first edge with
-start high until done reads high: exactly 73. A channel with no done after 81 clocks, or with
-another count, fails. The tester then reads trim[4:0] back. A channel whose trim ends at 0 or 31
-fails with that reason, because its offset may lie beyond the trim range. Last, it measures the
-trimmed threshold by an S-curve: 100 injections of test charge at each of 0 to 2 fC in 0.25 fC
-steps, with the 50 % point and the width fitted together by a maximum-likelihood probit fit.
+The first step is the wait after power-up: start may rise on no channel until 150 us after the
+supply ramp starts, for any pad of 5 to 30 pF (Trim search). A tester then trims and checks
+every channel of a chip with production/trim.py, which starts from a chip powered for that long
+and does not time the wait itself. For each channel it holds rst_n low for two clocks with start
+low and the operating threshold code (1 by default) on thr_code, releases the reset for three
+clocks and checks that done is low. It then raises start for four clocks and counts clocks from
+the first edge with start high until done reads high: exactly 73. A channel with no done after
+81 clocks, or with another count, fails. The tester then reads trim[4:0] back. A channel whose
+trim ends at 0 or 31 fails with that reason, because its offset may lie beyond the trim range.
+Last, it measures the trimmed threshold by an S-curve: 100 injections of test charge at each of
+0 to 2 fC in 0.25 fC steps, with the 50 % point and the width fitted together by a
+maximum-likelihood probit fit.
 
 A channel passes when its trimmed threshold T lies within the pass limit L of the chip's mean
 threshold m. L is the 0.5 fC window W narrowed by a guard band for the tester's own error:
@@ -893,8 +917,8 @@ Open items
 ----------
 
 The time walk is above the 20 ns stretch goal at every corner. After the supply ramps up, the
-csa's DC point needs up to 119 us to settle (shout within 0.1 fC of its final baseline, at
-ss_1p08V_m40C), because the input gate's leakage holds the input low until the feedback device
-recovers it, so the trim search waits 120 us (Trim search). At the crossing of the fast process
-with 1.08 V and 85 C the reset pedestal is 0.27 fC, above 0.2 fC (doc/crossings.rst), and stands
-in signoff/pending. Only the discriminator and idac5 are drawn.
+csa's DC point needs up to 147.4 us to settle (shout within 0.1 fC of its final baseline, with a
+30 pF pad at the crossing ss_1p32V_m40C), because the input gate's leakage holds the input low
+until the feedback device recovers it, so the trim search waits 150 us (Trim search). At the
+crossing of the fast process with 1.08 V and 85 C the reset pedestal is 0.27 fC, above 0.2 fC
+(doc/crossings.rst), and stands in signoff/pending. Only the discriminator and idac5 are drawn.

@@ -441,7 +441,7 @@ Whole range
        so 1446 e.
      - enc_range; own row enc_fast_hot
    * - R7.2
-     - No wait before the trim search after power-up; started at 90 us, ss_1p08V_m40C mis-trims.
+     - Search 90 us (20 pF) or 120 us (30 pF) after power-up mis-trims at ss_1p08V_m40C.
      - breaks the main function
-     - start rises 120 us after the ramp.
-     - power-up deck, outside CI
+     - start rises 150 us after the ramp.
+     - power-up deck at 20 and 30 pF, outside CI

@@ -228,7 +228,8 @@ Timestep too small at switching edges
 Operating point in the csa's power-up state
    One trim sample at tt failed because its operating point fell back to the transient
    operating point, which left the csa in its power-up state (in at 0.56 V, out at vdd) with no
-   time to recover. The channel itself recovers in up to 119 us (datasheet, Trim search).
+   time to recover. The channel itself recovers in up to 147.4 us, so the trim search waits
+   150 us (datasheet, Trim search).
    Starting the solver with gmin stepping (option noopiter) finds the right state. With the
    trim logic's outputs at 0 in the operating point (threshold and trim code 0, hit high), that
    option made the train at ss_1p08V_m40C fail instead, which the next entry mends.

@@ -140,7 +140,7 @@ Two commands do all the set-up on a fresh machine with the tools of the flow ins
 | `make pictures` | draws doc/disc_layout.png and doc/idac5_layout.png from the GDS |
 | `make model-pictures` | runs the model bench at tt_1p20V_27C and draws doc/pulses.png, doc/s_curves.png and doc/thresholds.png |
 | `make crossings` | runs each block's shortest bench and the hit train at the crossings of the ranges (crossings/mamro_crossings.toml), outside CI |
-| `make powerup` | runs the power-up deck at the four corners (benches/powerup.toml), which gives the datasheet's wait between the supply ramp and the trim search, outside CI |
+| `make powerup` | runs the power-up deck (benches/powerup.toml) with a 20 pF pad (`make powerup_20p`) and a 30 pF pad (`make powerup_30p`), at the four corners and the crossing ss_1p32V_m40C, which gives the datasheet's wait between the supply ramp and the trim search, outside CI |
 
 `make check` is the test command that CI (`.ci/run`) calls.
 
