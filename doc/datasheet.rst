@@ -433,8 +433,8 @@ cases trimmed and counted the hit train correctly.
 The 150 us wait is the longest of these times, 147.4 us with the 30 pF pad at the crossing
 ss_1p32V_m40C, rounded up. At each corner run with both pads the 20 pF time is 18 to 24 %
 shorter than the 30 pF one. Pads below 20 pF were not run; the recovery moves less charge
-there, so it is expected to end sooner. The deck was run with a 1 us ramp only; the other crossings of the ranges and slower
-ramps were not run.
+there, so it is expected to end sooner. The deck was run with a 1 us ramp only; the other
+crossings of the ranges and slower ramps were not run.
 
 .. list-table::
    :header-rows: 1
@@ -918,7 +918,10 @@ Open items
 
 The time walk is above the 20 ns stretch goal at every corner. After the supply ramps up, the
 csa's DC point needs up to 147.4 us to settle (shout within 0.1 fC of its final baseline, with a
-30 pF pad at the crossing ss_1p32V_m40C), because the input gate's leakage holds the input low
+30 pF pad at the crossing ss_1p32V_m40C; power-up deck, channel with disc and idac5 extracted,
+`make powerup_30p` on commit 8c25af1), because the input gate's leakage holds the input low
 until the feedback device recovers it, so the trim search waits 150 us (Trim search). At the
 crossing of the fast process with 1.08 V and 85 C the reset pedestal is 0.27 fC, above 0.2 fC
-(doc/crossings.rst), and stands in signoff/pending. Only the discriminator and idac5 are drawn.
+(doc/crossings.rst), and stands in signoff/pending. Only the discriminator and idac5 are drawn,
+and the discriminator's layout script assigns its channel tracks by a packing loop; it is to be
+redrawn with every track placed by hand, and stands in signoff/pending.

@@ -211,6 +211,13 @@ Operating point at threshold code 0
    had no steady state (above). The trim logic now resets to threshold code 31, which keeps
    the channel quiet until the first clock.
 
+Trim search before the csa has recovered from power-up
+   In cases reported on the unchanged circuit, a search started 90 us after the supply ramp
+   with a 20 pF pad, and 120 us after it with a 30 pF pad, at ss_1p08V_m40C trimmed against a
+   baseline still displaced by the csa's recovery, and the channel then fired with no charge.
+   The first wait, 120 us, came from a 20 pF pad alone. The wait is now 150 us, from the
+   power-up deck with a 30 pF pad (datasheet, Trim search).
+
 Bench mechanics
 ---------------
 
@@ -222,13 +229,14 @@ Timestep too small at switching edges
    were judged on whole runs of every deck at the four corners. With ten times the default gmin
    alone, five of about 150 runs stopped. With a 1 TOhm shunt on every node as well, none of
    about 150 deck runs and 60 trim samples stopped, and that is what every deck uses. Together
-   they put less than 10 pA on the csa input. The same options still stop the start-up bench at
-   two crossings (doc/crossings.rst).
+   they put less than 10 pA on the csa input, and the start-up bench runs through at every
+   crossing of doc/crossings.rst.
 
 Operating point in the csa's power-up state
    One trim sample at tt failed because its operating point fell back to the transient
    operating point, which left the csa in its power-up state (in at 0.56 V, out at vdd) with no
-   time to recover. The channel itself recovers in up to 147.4 us, so the trim search waits
+   time to recover. The channel itself recovers in up to 147.4 us (power-up deck, extracted
+   disc and idac5, 30 pF pad, `make powerup_30p` on commit 8c25af1), so the trim search waits
    150 us (datasheet, Trim search).
    Starting the solver with gmin stepping (option noopiter) finds the right state. With the
    trim logic's outputs at 0 in the operating point (threshold and trim code 0, hit high), that
